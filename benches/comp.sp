@@ -1,0 +1,127 @@
+comp bench: precharge level, decision time, output hold, calibration gain, power
+* ------------------------------------------------------------------------------
+* comp.sp : maziq_comp transient figures
+* ------------------------------------------------------------------------------
+
+.param vdd=1.8
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include /work/main/spice/maziq_comp.spice
+
+* ==============================================================================
+* Supplies and bias fixture
+* ==============================================================================
+
+* The bias copies maziq_bias: 5 uA into an nfet_01v8 W=2 L=2 diode (vbn) and
+* 5 uA into an nfet_01v8 W=0.5 L=4 diode (vbc, near 1.2 V).
+Vdd    vdd   0 {vdd}
+Vbias  vddb  0 {vdd}
+Ibn    vddb  vbn 5u
+Ibc    vddb  vbc 5u
+XBN    vbn vbn 0 0 sky130_fd_pr__nfet_01v8 W=2   L=2 ad=0.58  as=0.58  pd=4.58 ps=4.58 nf=1
+XBC    vbc vbc 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1
+
+* ==============================================================================
+* Clock, 40 MHz, first rise at 1 ns
+* ==============================================================================
+
+Vclk   clkd  0 pulse(0 {vdd} 1n 100p 100p 12.4n 25n)
+Rclk   clkd  clk_c 200
+
+* ==============================================================================
+* Inputs
+* ==============================================================================
+
+* Differential input is 0 in the first cycle (used by the trip search), then
+* +10, +10, -10, -10, +10 uV in cycles 1 to 5, changed in each low phase.
+* Vtrip adds half of a static differential input for the trip search.
+Vcm    mid   0 {vdd}
+Vstim  stim0 0 pwl(0 0 18n 0 19n 5u 68n 5u 69n -5u 118n -5u 119n 5u)
+Vtrip  stim  stim0 0
+Einp   inp   mid stim 0 1
+Einn   inn   mid stim 0 -1
+Vcp    vcp   0 0.9
+Vcn    vcn   0 0.9
+
+* ==============================================================================
+* Device and load
+* ==============================================================================
+
+XDUT   inp inn vcp vcn clk_c vbn vbc dec vdd 0 maziq_comp
+CL     dec   0 5f
+XLP    decb  dec vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+XLN    decb  dec 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+
+.csparam vdd={vdd}
+
+.control
+set num_threads=1
+save v(dec) v(clk_c) v(xdut.outp) v(xdut.outn) i(vdd)
+
+* ==============================================================================
+* Clocked run, cycles 0 to 5
+* ==============================================================================
+
+tran 20p 140n 0 0.5n
+
+let half = vdd/2
+let dec_hi = 0.9*vdd
+let dec_lo = 0.1*vdd
+meas tran precharge_v find v(xdut.outp) at=50n
+meas tran t_fall trig v(clk_c) val=half rise=4 targ v(dec) val=dec_lo fall=1 td=76n
+meas tran t_rise trig v(clk_c) val=half rise=6 targ v(dec) val=dec_hi rise=1 td=126n
+meas tran one_min min v(dec) from=31n to=76.25n
+meas tran zero_max max v(dec) from=81n to=126.25n
+meas tran i_avg avg i(vdd) from=26n to=126n
+
+let decision_ns = 1e9*max(t_fall, t_rise)
+let dec_holds = (one_min > 0.8*vdd) & (zero_max < 0.2*vdd)
+let power_uw = -1e6*i_avg*vdd
+
+* ==============================================================================
+* Trip search, first cycle only
+* ==============================================================================
+
+* Bisection of the static input that balances a calibration step, read from
+* the latch outputs at the end of the first high phase.
+setplot const
+let dcal = vector(3)
+let dcal[0] = 0.1
+let dcal[1] = -0.1
+let dcal[2] = 0
+let trip = vector(3)
+let idx = 0
+while idx < 3
+  alter vcp dc = 0.9 + dcal[idx]/2
+  alter vcn dc = 0.9 - dcal[idx]/2
+  let lo = -0.1
+  let hi = 0.1
+  let step = 0
+  while step < 18
+    let midv = (lo + hi)/2
+    alter vtrip dc = midv/2
+    tran 20p 12n 0 0.5n
+    let last = length(v(xdut.outp)) - 1
+    let dd = v(xdut.outp)[last] - v(xdut.outn)[last]
+    setplot const
+    if dd > 0
+      let hi = midv
+    else
+      let lo = midv
+    end
+    destroy $curplot
+    let step = step + 1
+  end
+  let trip[idx] = (lo + hi)/2
+  let idx = idx + 1
+end
+let a_cal = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
+let offset_uv = 1e6*trip[2]
+
+echo "comp.precharge_v = $&precharge_v"
+echo "comp.decision_ns = $&decision_ns"
+echo "comp.dec_holds = $&dec_holds"
+echo "comp.a_cal = $&a_cal"
+echo "comp.power_uw = $&power_uw"
+.endc
+
+.end

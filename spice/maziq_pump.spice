@@ -1,0 +1,61 @@
+* ------------------------------------------------------------------------------
+* maziq_pump.spice : calibration charge pump with gear and preset
+* ------------------------------------------------------------------------------
+.subckt maziq_pump vcal p1 p2 n1 n2 gear pre vpre vdd vss
+
+* ------------------------------------------------------------------------------
+* Local drivers
+* ------------------------------------------------------------------------------
+* p1 inverter
+XDP1P  p1_n   p1     vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, light load
+XDP1N  p1_n   p1     vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, light load
+
+* hold drive, p2 or n2
+XDHP1  hold_x p2     vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum NOR
+XDHP2  hold_n n2     hold_x vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum NOR
+XDHN1  hold_n p2     vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum NOR
+XDHN2  hold_n n2     vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum NOR
+XDHIP  hold   hold_n vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, two gates
+XDHIN  hold   hold_n vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, two gates
+
+* gear inverter
+XDGP   gear_n gear   vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ static
+XDGN   gear_n gear   vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ static
+
+* ------------------------------------------------------------------------------
+* Source levels
+* ------------------------------------------------------------------------------
+* The chain is a copy of the vpre replica in maziq_bias, so vpre sits at the
+* midpoint of high and low. Keep the two chains identical.
+XLE    top    vss    vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the replica enable switch
+XLPD   high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ wide, small drop keeps the span
+XLPA   mid    mid    high   high   sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ weak, sets chain current and span
+XLPB   low    low    mid    mid    sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ same as XLPA, own well
+XLND   low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ wide, small drop keeps the span
+XLCH   high   vss    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ supplies the transfer charge, droop ~25 mV coarse
+XLCL   low    vss    sky130_fd_pr__cap_mim_m3_1 W=10 L=10 $ supplies the transfer charge, droop ~25 mV coarse
+
+* ------------------------------------------------------------------------------
+* Transfer node
+* ------------------------------------------------------------------------------
+XSH    xfer   p1_n   high   vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, transfer node parasitic
+XSL    xfer   n1     low    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, transfer node parasitic
+
+* gear capacitor
+XGN    xfer   gear   gtop   vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ lvt pair conducts over the whole span
+XGP    xfer   gear_n gtop   vdd    sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ lvt pair conducts over the whole span
+XCG    gtop   vss    sky130_fd_pr__cap_mim_m3_1 W=CGW L=CGW $ sets the coarse step
+CWX    xfer   vss    0.2f $ wire load
+
+* ------------------------------------------------------------------------------
+* Hold switches and reservoir
+* ------------------------------------------------------------------------------
+XH1    xfer   hold   stack  vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum channel charge
+XH2    stack  hold   vcal   vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum channel charge
+XCR    vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=CRW  L=CRW  ad=0    as=0    pd=0    ps=0    nf=1 $ reservoir, lvt stays inverted at 0.8 V
+
+* preset
+XR1    vcal   pre    pstack vss    sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 32 cycles settle two reservoirs
+XR2    pstack pre    vpre   vss    sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 32 cycles settle two reservoirs
+
+.ends maziq_pump

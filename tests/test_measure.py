@@ -1,0 +1,89 @@
+# ------------------------------------------------------------------------------
+# test_measure.py : known answers for the count conversion
+# ------------------------------------------------------------------------------
+import math
+
+import pytest
+
+from maziq.measure import MeasurementError, offset_from_count, read_figures, whole_count
+
+
+# known answers
+def test_one_sigma_count():
+    # Phi(1) = 0.841345, so 200 decisions at one sigma give C = 200 (2 Phi - 1) = 136.5
+    offset, bounded = offset_from_count(136, 200, 350e-6)
+    assert offset == pytest.approx(350e-6 * 0.99416, rel=2e-3)
+    assert not bounded
+
+
+def test_small_count_is_not_linear_reading():
+    # the C/G reading sigma C / (0.798 N) of the same count is about 1.17 times too low
+    offset, _ = offset_from_count(136, 200, 1.0)
+    linear = 136 / (0.798 * 200)
+    assert offset / linear == pytest.approx(1.167, rel=1e-2)
+
+
+def test_factor_of_two_in_sigma_is_seen():
+    single, _ = offset_from_count(50, 200, 1e-3)
+    double, _ = offset_from_count(50, 200, 2e-3)
+    assert double == pytest.approx(2 * single)
+    assert single == pytest.approx(1e-3 * 0.318639, rel=1e-4)
+
+
+def test_sign_follows_count():
+    positive, _ = offset_from_count(40, 200, 1.0)
+    negative, _ = offset_from_count(-40, 200, 1.0)
+    assert positive > 0 > negative
+    assert positive == pytest.approx(-negative)
+    assert positive == pytest.approx(0.253347, rel=1e-4)
+
+
+def test_zero_count_is_zero():
+    assert offset_from_count(0, 200, 1.0) == (0.0, False)
+
+
+def test_full_count_is_a_bound():
+    offset, bounded = offset_from_count(-200, 200, 1.0)
+    assert bounded
+    assert offset == pytest.approx(-NormalDistInv(1 - 0.5 / 200))
+
+
+def NormalDistInv(p):
+    from statistics import NormalDist
+    return NormalDist().inv_cdf(p)
+
+
+# garbled or missing counts
+@pytest.mark.parametrize("count, cycles", [(201, 200), (-201, 200), (3, 200), (10, 0), (1.5, 200)])
+def test_impossible_counts_fail(count, cycles):
+    with pytest.raises(MeasurementError):
+        offset_from_count(count, cycles, 1.0)
+
+
+@pytest.mark.parametrize("sigma", [0.0, -1.0, math.nan, math.inf])
+def test_bad_sigma_fails(sigma):
+    with pytest.raises(MeasurementError):
+        offset_from_count(10, 200, sigma)
+
+
+def test_missing_figure_fails():
+    figures = read_figures("first_window_cycles = 200\n")
+    with pytest.raises(MeasurementError):
+        whole_count(figures, "first_window_count")
+
+
+def test_garbled_figure_fails():
+    figures = read_figures("first_window_count = 1x7\nfirst_window_count_x = 3\n")
+    with pytest.raises(MeasurementError):
+        whole_count(figures, "first_window_count")
+
+
+def test_fractional_count_fails():
+    figures = read_figures("first_window_count = 12.5\n")
+    with pytest.raises(MeasurementError):
+        whole_count(figures, "first_window_count")
+
+
+def test_last_value_wins():
+    figures = read_figures("a = 1\nnoise\nb = 2e-3\na = 3\n")
+    assert figures == {"a": 3.0, "b": 2e-3}
