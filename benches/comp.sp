@@ -61,7 +61,9 @@ save v(dec) v(clk_c) v(xdut.outp) v(xdut.outn) i(vdd)
 * Clocked run, cycles 0 to 5
 * ==============================================================================
 
-tran 20p 140n 0 0.5n
+* The maximum step stays near the regeneration time constant. At 0.5 ns the
+* trapezoidal rule inverts the growing latch mode and decisions come out wrong.
+tran 20p 140n 0 20p
 
 let half = vdd/2
 let dec_hi = 0.9*vdd
@@ -73,9 +75,10 @@ meas tran one_min min v(dec) from=31n to=76.25n
 meas tran zero_max max v(dec) from=81n to=126.25n
 meas tran i_avg avg i(vdd) from=26n to=126n
 
-let decision_ns = 1e9*max(t_fall, t_rise)
-let dec_holds = (one_min > 0.8*vdd) & (zero_max < 0.2*vdd)
-let power_uw = -1e6*i_avg*vdd
+let const.precharge_v = precharge_v
+let const.decision_ns = 1e9*max(t_fall, t_rise)
+let const.dec_holds = (one_min > 0.8*vdd) & (zero_max < 0.2*vdd)
+let const.power_uw = -1e6*i_avg*vdd
 
 * ==============================================================================
 * Trip search, first cycle only
@@ -84,6 +87,7 @@ let power_uw = -1e6*i_avg*vdd
 * Bisection of the static input that balances a calibration step, read from
 * the latch outputs at the end of the first high phase.
 setplot const
+destroy tran1
 let dcal = vector(3)
 let dcal[0] = 0.1
 let dcal[1] = -0.1
@@ -91,24 +95,25 @@ let dcal[2] = 0
 let trip = vector(3)
 let idx = 0
 while idx < 3
-  alter vcp dc = 0.9 + dcal[idx]/2
-  alter vcn dc = 0.9 - dcal[idx]/2
+  alter vcp dc = 0.9 + const.dcal[const.idx]/2
+  alter vcn dc = 0.9 - const.dcal[const.idx]/2
   let lo = -0.1
   let hi = 0.1
+  let midv = 0
   let step = 0
   while step < 18
     let midv = (lo + hi)/2
-    alter vtrip dc = midv/2
-    tran 20p 12n 0 0.5n
+    alter vtrip dc = const.midv/2
+    tran 20p 12n 0 20p
     let last = length(v(xdut.outp)) - 1
     let dd = v(xdut.outp)[last] - v(xdut.outn)[last]
-    setplot const
     if dd > 0
-      let hi = midv
+      let const.hi = const.midv
     else
-      let lo = midv
+      let const.lo = const.midv
     end
     destroy $curplot
+    setplot const
     let step = step + 1
   end
   let trip[idx] = (lo + hi)/2
@@ -121,6 +126,7 @@ echo "comp.precharge_v = $&precharge_v"
 echo "comp.decision_ns = $&decision_ns"
 echo "comp.dec_holds = $&dec_holds"
 echo "comp.a_cal = $&a_cal"
+echo "comp.offset_uv = $&offset_uv"
 echo "comp.power_uw = $&power_uw"
 .endc
 

@@ -49,7 +49,7 @@ op
 let imbalance_mv = 1e3*(v(xdut.outp) - v(xdut.outn))
 noise v(xdut.outp, xdut.outn) vin dec 20 100k 100G
 setplot noise1
-let gain_lf = sqrt(onoise_spectrum[0]/inoise_spectrum[0])
+let gain_lf = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise2
 let vn_in_uv = 1e6*onoise_total/noise1.gain_lf
 echo "noise.imbalance_mv = $&op1.imbalance_mv"

@@ -5,7 +5,7 @@
 .subckt maziq_comp inp inn vcp vcn clk_c vbn vbc dec vdd vss
 
 * ==============================================================================
-* Tail current source, 10 uA, runs in both phases
+* Preamplifier tail, 10 uA, runs in both phases
 * ==============================================================================
 
 XMT1 src  vbn  vss  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
@@ -13,34 +13,52 @@ XMT2 src  vbn  vss  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 
 XMK  tail vbc  src  vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ wide, low Vgs keeps src above Vdsat
 
 * ==============================================================================
-* Input pair
+* Preamplifier
 * ==============================================================================
 
-* The pair drives the latch outputs directly, because with its gates at VDD
-* its sources sit near 0.8 V at ss_cold and the outputs are the only nodes
-* high enough to keep it saturated.
-XMI1 outn inp  tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ weak inversion for gm/I, L for matching
-XMI2 outp inn  tail vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matched to XMI1
+* The input pair works continuously, so its noise is band-limited by the
+* preamplifier pole rather than by the fast regeneration of the latch.
+XMI1 an   inp  tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ weak inversion for gm/I, L for matching
+XMI2 ap   inn  tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ matched to XMI1
+
+* Diode loads set the common mode near VDD - 0.45 V, high enough to keep the
+* input pair saturated at ss_cold, and the cross-coupled pair raises the gain.
+XMD1 an   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
+XMD2 ap   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
+XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 nf=1 $ 0.7 of the diode, gain near 5
+XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 nf=1 $ 0.7 of the diode
+
+* wire load
+CWAN an vss 2f
+CWAP ap vss 2f
 
 * ==============================================================================
 * Calibration pair and its foot
 * ==============================================================================
 
-XMC1 outn vcp  foot vss sky130_fd_pr__nfet_01v8 W=0.6 L=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ gm near 0.3 of the input pair at 0.9 V
-XMC2 outp vcn  foot vss sky130_fd_pr__nfet_01v8 W=0.6 L=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nf=1 $ matched to XMC1
+XMC1 an   vcp  foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ gm near 0.3 of the input pair at 0.9 V
+XMC2 ap   vcn  foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ matched to XMC1
 XMF  foot clk_c vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
+
+* ==============================================================================
+* Latch input stage, 5 uA, runs in both phases
+* ==============================================================================
+
+XMT3 ltail vbn vss  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
+XML3 outn ap   ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ small load on the preamplifier
+XML4 outp an   ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matched to XML3
 
 * ==============================================================================
 * Regenerative latch and precharge
 * ==============================================================================
 
-XML1 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ Vsg near 0.67 V at ss_cold keeps the pair saturated
-XML2 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matched to XML1
+XML1 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small for speed, level stays above 0.9 V at ss_cold
+XML2 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XML1
 XMEQ outp clk_c outn vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ equalizer, settles well within the low phase
 
 * wire load
-CWP outp vss 3f
-CWN outn vss 3f
+CWP outp vss 2f
+CWN outn vss 2f
 
 * ==============================================================================
 * Clock inverter

@@ -44,7 +44,7 @@ XSL    xfer   n1     low    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=
 * gear capacitor
 XGN    xfer   gear   gtop   vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ lvt pair conducts over the whole span
 XGP    xfer   gear_n gtop   vdd    sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ lvt pair conducts over the whole span
-XCG    gtop   vss    sky130_fd_pr__cap_mim_m3_1 W=CGW L=CGW $ sets the coarse step
+XCG    gtop   vss    sky130_fd_pr__cap_mim_m3_1 W=1.6 L=1.6 $ sets the coarse step
 CWX    xfer   vss    0.2f $ wire load
 
 * ------------------------------------------------------------------------------
@@ -52,7 +52,14 @@ CWX    xfer   vss    0.2f $ wire load
 * ------------------------------------------------------------------------------
 XH1    xfer   hold   stack  vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum channel charge
 XH2    stack  hold   vcal   vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum channel charge
-XCR    vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=CRW  L=CRW  ad=0    as=0    pd=0    ps=0    nf=1 $ reservoir, lvt stays inverted at 0.8 V
+XCR1   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR2   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR3   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR4   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR5   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR6   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR7   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
+XCR8   vss    vcal   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=8    ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ reservoir, 1280 um2 in eight, lvt stays inverted at 0.8 V
 
 * preset
 XR1    vcal   pre    pstack vss    sky130_fd_pr__nfet_01v8_lvt W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ 32 cycles settle two reservoirs

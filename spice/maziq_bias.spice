@@ -1,0 +1,55 @@
+* ------------------------------------------------------------------------------
+* maziq_bias.spice : tail bias from IREF and vpre replica
+* ------------------------------------------------------------------------------
+.subckt maziq_bias iref en vbn vbc vpre vdd vss
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+XEP    en_n   en     vdd    vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ static
+XEN    en_n   en     vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ static
+
+* ------------------------------------------------------------------------------
+* Reference stack
+* ------------------------------------------------------------------------------
+* The 5 uA reference flows through both diodes whatever en is, so the pin
+* never floats. The upper diode puts the cascode gate about 0.55 V above vbn.
+XNC    iref   iref   ref    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=0.15 ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ cascode gate step, wide to stay near threshold
+XNR    ref    ref    vss    vss    sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copied by the comparator tail
+CWR    ref    vss    5f $ wire load
+
+* vbn output
+XBNN   vbn    en     ref    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ gate load only
+XBNP   vbn    en_n   ref    vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ gate load only
+XBNO   vbn    en_n   vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ tail off when disabled
+XBNC   vss    vbn    vss    vss    sky130_fd_pr__nfet_01v8     W=4    L=4    ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 130 fF against tail kickback
+
+* vbc output
+XBCN   vbc    en     iref   vss    sky130_fd_pr__nfet_01v8_lvt W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ gate load only
+XBCP   vbc    en_n   iref   vdd    sky130_fd_pr__pfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ gate load only
+XBCO   vbc    en_n   vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ cascode off when disabled
+XBCC   vss    vbc    vss    vss    sky130_fd_pr__nfet_01v8     W=4    L=4    ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 130 fF against cascode kickback
+
+* ------------------------------------------------------------------------------
+* vpre replica
+* ------------------------------------------------------------------------------
+* Same chain as the source levels of maziq_pump. mid is the exact midpoint of
+* high and low because XRPA and XRPB carry one current, sit in their own wells
+* and have equal drops.
+XRE    top    en_n   vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, copied in each pump
+XRPD   high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ copy of the pump high diode
+XRPA   mid    mid    high   high   sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ copy of the pump chain
+XRPB   low    low    mid    mid    sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ copy of the pump chain
+XRND   low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ copy of the pump low diode
+
+* push-pull output
+* Both followers sit one pfet drop from mid, so the output is mid at a
+* quiescent current set by the width ratio, and either side can slew hard
+* during the preset of two reservoirs.
+XFE    ftop   en_n   vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, low drop
+XFN    ftop   high   vpre   vss    sky130_fd_pr__nfet_01v8_lvt W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pull-up follower, sized for vpre equal to mid
+XFP    fbot   low    vpre   vpre   sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4    ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ pull-down follower, ratio of XRPB
+XFF    fbot   en     vss    vss    sky130_fd_pr__nfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, low drop
+CWP    vpre   vss    5f $ wire load
+
+.ends maziq_bias
