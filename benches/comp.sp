@@ -3,9 +3,6 @@ comp bench: precharge level, decision time, output hold, calibration gain, power
 * comp.sp : maziq_comp transient figures
 * ------------------------------------------------------------------------------
 
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/maziq_comp.spice
 
 * ==============================================================================
 * Supplies and bias fixture
@@ -122,12 +119,12 @@ end
 let a_cal = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
 let offset_uv = 1e6*trip[2]
 
-echo "comp.precharge_v = $&precharge_v"
-echo "comp.decision_ns = $&decision_ns"
-echo "comp.dec_holds = $&dec_holds"
-echo "comp.a_cal = $&a_cal"
-echo "comp.offset_uv = $&offset_uv"
-echo "comp.power_uw = $&power_uw"
+echo "precharge_v = $&precharge_v"
+echo "decision_ns = $&decision_ns"
+echo "dec_holds = $&dec_holds"
+echo "a_cal = $&a_cal"
+echo "offset_uv = $&offset_uv"
+echo "power_uw = $&power_uw"
 .endc
 
 .end

@@ -3,9 +3,6 @@ noise bench: input-referred comparator noise at the balanced evaluation point
 * noise.sp : maziq_comp .noise estimate
 * ------------------------------------------------------------------------------
 
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/maziq_comp.spice
 
 * ==============================================================================
 * Supplies and bias fixture
@@ -52,9 +49,9 @@ setplot noise1
 let gain_lf = onoise_spectrum[0]/inoise_spectrum[0]
 setplot noise2
 let vn_in_uv = 1e6*onoise_total/noise1.gain_lf
-echo "noise.imbalance_mv = $&op1.imbalance_mv"
-echo "noise.gain_lf = $&noise1.gain_lf"
-echo "noise.vn_in_uv = $&vn_in_uv"
+echo "imbalance_mv = $&op1.imbalance_mv"
+echo "gain_lf = $&noise1.gain_lf"
+echo "vn_in_uv = $&vn_in_uv"
 .endc
 
 .end
