@@ -1,0 +1,52 @@
+# MAZIQ
+
+MAZIQ is a self-calibrating built-in quiescent-current sensor for the gated baseband domain of a
+SKY130 radio SoC. The domain's current flows through a 10 ohm poly sense element. A stochastic
+comparator compares the drop with its own noise once every 40 MHz cycle, and a sequencer counts
+the decisions up and down in a saturating 24-bit count, read out by scan. Twin charge pumps null
+the comparator's offset in calibration windows that alternate with 200-cycle measurement windows.
+
+## 1. Block diagram
+
+```
+ VDD ─┬─ maziq_sense (10R, bypass) ─ sp,sn ─ maziq_xmit (pass, RC, clamp) ─ inp,inn ─ maziq_comp ─ dec ─┐
+      │                                                                    vcp,vcn │   clk_c          │
+      └─ VDDD (domain)                         maziq_bias ─ vbn,vbc,vpre ─ maziq_pump x 2 ◄─ maziq_detect ◄─ maziq_seq (RTL)
+```
+
+| Block        | File                       | State                          |
+|--------------|----------------------------|--------------------------------|
+| maziq_sense  | spice/maziq_sense.spice    | first cut                      |
+| maziq_xmit   | spice/maziq_xmit.spice     | first cut                      |
+| maziq_comp   | spice/maziq_comp.spice     | first cut                      |
+| maziq_pump   | spice/maziq_pump.spice     | first cut                      |
+| maziq_bias   | spice/maziq_bias.spice     | first cut                      |
+| maziq_detect | spice/maziq_detect.spice   | not written yet                |
+| maziq_core   | spice/maziq_core.spice     | wiring                         |
+| maziq_seq    | rtl/maziq_seq.sv           | first cut, window test passes  |
+
+## 2. Results
+
+The table gives every figure measured so far, with the run that made it.
+
+| Figure               | Value                  | Limit     | Run                                      | Source    |
+|----------------------|------------------------|-----------|------------------------------------------|-----------|
+| noise.vn_in_uv       | 440 (tt) to 610 (ff_hot) | <= 500  | `signoff run signoff/maziq.toml`, noise bench | schematic, .noise estimate |
+| Sequencer window test | 800 checks, 0 failed  |           | `make test-rtl`                          | RTL       |
+
+The whole-circuit rows are not yet measured, because maziq_detect is not written. Every open row
+is listed in `signoff/pending`, which CI prints.
+
+## 3. Tools
+
+The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45
+(d_cosim with Icarus), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
+line is `SIGNOFF PASS` is signed off. Python packages are installed into `build/venv` from
+`requirements.txt`.
+
+## 4. Commands
+
+| Command      | What it does                                                   |
+|--------------|----------------------------------------------------------------|
+| `make whole` | Runs the whole-circuit bench at tt and prints its counts       |
+| `make test`  | Runs the Python and RTL tests, then `signoff run signoff/maziq.toml` |
