@@ -21,7 +21,7 @@ the comparator's offset in calibration windows that alternate with 200-cycle mea
 | maziq_comp   | spice/maziq_comp.spice     | first cut                      |
 | maziq_pump   | spice/maziq_pump.spice     | first cut                      |
 | maziq_bias   | spice/maziq_bias.spice     | first cut                      |
-| maziq_detect | spice/maziq_detect.spice   | not written yet                |
+| maziq_detect | spice/maziq_detect.spice   | first cut                      |
 | maziq_core   | spice/maziq_core.spice     | wiring                         |
 | maziq_seq    | rtl/maziq_seq.sv           | first cut, window test passes  |
 
@@ -32,10 +32,15 @@ The table gives every figure measured so far, with the run that made it.
 | Figure               | Value                  | Limit     | Run                                      | Source    |
 |----------------------|------------------------|-----------|------------------------------------------|-----------|
 | noise.vn_in_uv       | 440 (tt) to 610 (ff_hot) | <= 500  | `signoff run signoff/maziq.toml`, noise bench | schematic, .noise estimate |
+| whole.count_split    | 256                    | >= 100    | `make whole` (whole bench, tt)           | schematic, no injected noise |
+| whole.sign_errors    | 0                      | <= 0      | `make whole` (whole bench, tt)           | schematic |
+| whole.disabled_change | 0                     | <= 0      | `make whole` (whole bench, tt)           | schematic |
+| Settling, end of preset to DONE | 79 cycles   |           | `make whole` (whole bench, tt, no pre-offset) | schematic |
 | Sequencer window test | 800 checks, 0 failed  |           | `make test-rtl`                          | RTL       |
 
-The whole-circuit rows are not yet measured, because maziq_detect is not written. Every open row
-is listed in `signoff/pending`, which CI prints.
+The whole bench does not yet inject the comparator's noise, so every decision at +/-1 mV agrees
+and the split is the largest possible. Every open row is listed in `signoff/pending`, which CI
+prints.
 
 ## 3. Tools
 
