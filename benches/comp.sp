@@ -72,10 +72,14 @@ meas tran one_min min v(dec) from=31n to=76.25n
 meas tran zero_max max v(dec) from=81n to=126.25n
 meas tran i_avg avg i(vdd) from=26n to=126n
 
-let const.precharge_v = precharge_v
-let const.decision_ns = 1e9*max(t_fall, t_rise)
-let const.dec_holds = (one_min > 0.8*vdd) & (zero_max < 0.2*vdd)
-let const.power_uw = -1e6*i_avg*vdd
+* ngspice reads < and > in a control line as redirection, so use lt and gt
+let decision_ns = 1e9*max(t_fall, t_rise)
+let dec_holds = (one_min gt 0.8*vdd) and (zero_max lt 0.2*vdd)
+let power_uw = -1e6*i_avg*vdd
+echo "precharge_v = $&precharge_v"
+echo "decision_ns = $&decision_ns"
+echo "dec_holds = $&dec_holds"
+echo "power_uw = $&power_uw"
 
 * ==============================================================================
 * Trip search, first cycle only
@@ -119,12 +123,8 @@ end
 let a_cal = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
 let offset_uv = 1e6*trip[2]
 
-echo "precharge_v = $&precharge_v"
-echo "decision_ns = $&decision_ns"
-echo "dec_holds = $&dec_holds"
 echo "a_cal = $&a_cal"
 echo "offset_uv = $&offset_uv"
-echo "power_uw = $&power_uw"
 .endc
 
 .end
