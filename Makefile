@@ -13,7 +13,7 @@ all: sim
 # ==============================================================================
 # Sequencer for the transistor benches
 # ==============================================================================
-sim: $(VVP)/maziq_bench_top.vvp $(VVP)/maziq_bench_startup.vvp
+sim: $(VVP)/maziq_bench_top.vvp $(VVP)/maziq_bench_startup.vvp $(VVP)/maziq_bench_drift.vvp
 
 $(VVP)/maziq_bench_top.vvp: rtl/maziq_seq.sv tb/maziq_bench_top.sv
 	mkdir -p $(VVP)
@@ -22,6 +22,10 @@ $(VVP)/maziq_bench_top.vvp: rtl/maziq_seq.sv tb/maziq_bench_top.sv
 $(VVP)/maziq_bench_startup.vvp: rtl/maziq_seq.sv tb/maziq_bench_top.sv
 	mkdir -p $(VVP)
 	$(IVERILOG) -DBENCH_STARTUP -o $@ $^
+
+$(VVP)/maziq_bench_drift.vvp: rtl/maziq_seq.sv tb/maziq_bench_top.sv
+	mkdir -p $(VVP)
+	$(IVERILOG) -DBENCH_DRIFT -o $@ $^
 
 $(VVP)/seq_window_tb.vvp: rtl/maziq_seq.sv tb/seq_window_tb.sv
 	mkdir -p $(VVP)
@@ -47,7 +51,7 @@ test: sim test-python test-rtl
 # ==============================================================================
 # Main job: the whole circuit at typical
 # ==============================================================================
-whole: sim
+whole: sim build/venv/bin/python
 	signoff sim signoff/maziq.toml whole --corner tt
 
 clean:

@@ -2,11 +2,6 @@ maziq pump bench: step per event, span, vpre and hold drift
 * ------------------------------------------------------------------------------
 * pump.sp : pump steps, span, vpre and hold drift
 * ------------------------------------------------------------------------------
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/maziq_pump.spice
-.include /work/main/spice/maziq_detect.spice
-.include /work/main/spice/maziq_bias.spice
 
 * ------------------------------------------------------------------------------
 * Supplies, one per block for power
@@ -65,6 +60,8 @@ XPCL   vcl    p1 p2 n1 n2 vdd_p pre vpre_lo vdd_p 0 maziq_pump
 XPFM   vfm    p1 p2 n1 n2 0     pre vpre    vdd_p 0 maziq_pump
 XPFH   vfh    p1 p2 n1 n2 0     pre vpre_hi vdd_p 0 maziq_pump
 XPFL   vfl    p1 p2 n1 n2 0     pre vpre_lo vdd_p 0 maziq_pump
+
+.csparam vdd={vdd}
 
 .control
 set num_threads=1
@@ -148,37 +145,37 @@ let p_det  = -1e6*vdd*id
 let p_pump = -1e6*vdd*ip/6
 let p_pump_idle = -1e6*vdd*ipidle/6
 
-echo "pump.coarse_step_uv = $&coarse_step"
-echo "pump.fine_step_uv = $&fine_step"
-echo "pump.coarse_up_uv = $&coarse_up_mid"
-echo "pump.coarse_dn_uv = $&coarse_dn_mid"
-echo "pump.coarse_up_hi_uv = $&coarse_up_hi"
-echo "pump.coarse_dn_hi_uv = $&coarse_dn_hi"
-echo "pump.coarse_up_lo_uv = $&coarse_up_lo"
-echo "pump.coarse_dn_lo_uv = $&coarse_dn_lo"
-echo "pump.fine_up_uv = $&fine_up_mid"
-echo "pump.fine_dn_uv = $&fine_dn_mid"
-echo "pump.fine_up_hi_uv = $&fine_up_hi"
-echo "pump.fine_dn_hi_uv = $&fine_dn_hi"
-echo "pump.fine_up_lo_uv = $&fine_up_lo"
-echo "pump.fine_dn_lo_uv = $&fine_dn_lo"
-echo "pump.coarse_input_d0_uv = $&coarse_in_d0"
-echo "pump.coarse_input_dpos_uv = $&coarse_in_dp"
-echo "pump.coarse_input_dneg_uv = $&coarse_in_dn"
-echo "pump.fine_input_d0_uv = $&fine_in_d0"
-echo "pump.fine_input_dpos_uv = $&fine_in_dp"
-echo "pump.fine_input_dneg_uv = $&fine_in_dn"
-echo "pump.span_v = $&span"
-echo "pump.span_pumping_v = $&span_pumping"
-echo "pump.vpre_v = $&vpre_v"
-echo "pump.vbn_v = $&vbn_v"
-echo "pump.vbc_v = $&vbc_v"
-echo "pump.drift_coarse_uv = $&drift_coarse"
-echo "pump.drift_fine_uv = $&drift_fine"
-echo "pump.drift_diff_uv = $&drift_diff"
-echo "pump.bias_power_uw = $&p_bias"
-echo "pump.detect_power_uw = $&p_det"
-echo "pump.pump_power_uw = $&p_pump"
-echo "pump.pump_idle_power_uw = $&p_pump_idle"
+echo "coarse_step_uv = $&coarse_step"
+echo "fine_step_uv = $&fine_step"
+echo "coarse_up_uv = $&coarse_up_mid"
+echo "coarse_dn_uv = $&coarse_dn_mid"
+echo "coarse_up_hi_uv = $&coarse_up_hi"
+echo "coarse_dn_hi_uv = $&coarse_dn_hi"
+echo "coarse_up_lo_uv = $&coarse_up_lo"
+echo "coarse_dn_lo_uv = $&coarse_dn_lo"
+echo "fine_up_uv = $&fine_up_mid"
+echo "fine_dn_uv = $&fine_dn_mid"
+echo "fine_up_hi_uv = $&fine_up_hi"
+echo "fine_dn_hi_uv = $&fine_dn_hi"
+echo "fine_up_lo_uv = $&fine_up_lo"
+echo "fine_dn_lo_uv = $&fine_dn_lo"
+echo "coarse_input_d0_uv = $&coarse_in_d0"
+echo "coarse_input_dpos_uv = $&coarse_in_dp"
+echo "coarse_input_dneg_uv = $&coarse_in_dn"
+echo "fine_input_d0_uv = $&fine_in_d0"
+echo "fine_input_dpos_uv = $&fine_in_dp"
+echo "fine_input_dneg_uv = $&fine_in_dn"
+echo "span_v = $&span"
+echo "span_pumping_v = $&span_pumping"
+echo "vpre_v = $&vpre_v"
+echo "vbn_v = $&vbn_v"
+echo "vbc_v = $&vbc_v"
+echo "drift_coarse_uv = $&drift_coarse"
+echo "drift_fine_uv = $&drift_fine"
+echo "drift_diff_uv = $&drift_diff"
+echo "bias_power_uw = $&p_bias"
+echo "detect_power_uw = $&p_det"
+echo "pump_power_uw = $&p_pump"
+echo "pump_idle_power_uw = $&p_pump_idle"
 .endc
 .end

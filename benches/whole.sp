@@ -3,86 +3,28 @@ whole bench: MAZIQ core and sequencer from reset, +1 mV and -1 mV counts
 * whole.sp : whole-circuit transistor bench with the sequencer in d_cosim
 * ------------------------------------------------------------------------------
 
+* Run by benches/transient.py, which fills in the $ names.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/spice/maziq_core.spice
+.include $SIGNOFF_DIR/injection.inc
 
-* ==============================================================================
-* Supplies
-* ==============================================================================
-* The sequencer's output buffers run from their own rail, so the analog power
-* is read from vvdd alone. IREF is fed from the sensor's rail because the
-* reference branch counts as drawn from VDD.
-vvdd   vdd_src 0    {vdd}
-rvdd   vdd_src vdd  0.2
-vlogic vddl    0    {vdd}
-iref   vdd     iref 5u
+* 100 uA into the domain gives +1 mV across the 10 ohm element
+.param idomain = 100u
+.include $ROOT/benches/fixture.inc
 
-* ==============================================================================
-* Sensed domain
-* ==============================================================================
-* 100 uA into the domain gives +1 mV across the 10 ohm element, and the
-* tester's negative flag reverses it. The domain's own 100 pF holds VDDD.
-cdomain vddd 0 100p
-vdomain vddd dom 0
-bdomain dom 0 i = 100u * (1 - 2 * v(negative) / {vdd})
-
-* ==============================================================================
-* Clock, with a real edge through a source resistance
-* ==============================================================================
-vclk   clk_src 0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
-rclk   clk_src clk 50
-
-* ==============================================================================
-* Sequencer and tester in Icarus
-* ==============================================================================
-aadc   [clk dec] [clk_d dec_d] to_digital
-.model to_digital adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=50p fall_delay=50p)
-
-aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d negative_d meter_d counting_d] sequencer
+aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d negative_d meter_d counting_d finished_d] sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/maziq_bench_top.vvp"] delay=100p
-
-adac   [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d] [test_en_r cal_r gear_r up_r dn_r comp_en_r pre_r] to_analog
-adacm  [done_d negative_d meter_d counting_d] [done negative meter counting] to_analog
-.model to_analog dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=200p t_fall=200p)
-
-* output buffers of the sequencer, kit transistors
-.subckt seqbuf in out vddl vss
-xp1 mid in  vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn1 mid in  vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
-xp2 out mid vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn2 out mid vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
-.ends seqbuf
-
-.subckt seqinv in out vddl vss
-xp1 out in vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn1 out in vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
-.ends seqinv
-
-xbte   test_en_r test_en vddl 0 seqbuf
-xbcal  cal_r     cal     vddl 0 seqbuf
-xbcaln cal       cal_n   vddl 0 seqinv
-xbgear gear_r    gear    vddl 0 seqbuf
-xbup   up_r      up      vddl 0 seqbuf
-xbdn   dn_r      dn      vddl 0 seqbuf
-xbce   comp_en_r comp_en vddl 0 seqbuf
-xbpre  pre_r     pre     vddl 0 seqbuf
-
-* ==============================================================================
-* Core
-* ==============================================================================
-xcore  vdd 0 vddd iref clk test_en cal cal_n gear up dn comp_en pre dec maziq_core
-cdec   dec 0 5f
 
 .control
 set num_threads=1
-save v(dec) v(clk) v(meter) v(counting) v(done) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
-tran 0.1n 34u 0 0.5n
+save v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
+stop when v(finished) gt 0.9
+tran 0.1n $TSTOP 0 0.5n
 
-meas tran t_meter_on  when v(meter)={vdd/2} rise=1
-meas tran t_meter_off when v(meter)={vdd/2} fall=1
-meas tran i_vdd avg i(vvdd) from=$&t_meter_on to=$&t_meter_off
-meas tran i_domain avg i(vdomain) from=$&t_meter_on to=$&t_meter_off
-let power_uw = -1e6 * {vdd} * (i_vdd + i_domain)
-echo "power_uw = $&power_uw"
+set wr_singlescale
+set wr_vecnames
+wrdata $SIGNOFF_DIR/whole.dat v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
 .endc
 
 .end

@@ -3,10 +3,6 @@ MAZIQ xmit and sense bench
 * xmit.sp : sense resistance, bypass, filter corner and clamp error
 * ------------------------------------------------------------------------------
 
-.param vdd=1.8
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include /work/main/spice/maziq_sense.spice
-.include /work/main/spice/maziq_xmit.spice
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -90,16 +86,16 @@ let r_par   = (v(sp_on) - v(sn_on)) / 1m
 let r_bare  = (v(vdd) - v(vddd_bare)) / 1m
 let r_byp   = 1 / (1 / r_par - 1 / r_off)
 let leak    = 1e6 * (1 - r_off / r_bare)
-echo sense.r_ohm = $&r_off
-echo sense.bypass_ohm = $&r_byp
-echo sense.leak_ppm = $&leak
+echo r_ohm = $&r_off
+echo bypass_ohm = $&r_byp
+echo leak_ppm = $&leak
 
 * filter corner
 ac dec 100 10k 1g
 let hd = db(v(inp_ac) - v(inn_ac)) - db(2)
 meas ac f3db when hd=-3 fall=1
 let corner = f3db / 1e6
-echo xmit.corner_mhz = $&corner
+echo corner_mhz = $&corner
 
 * supply noise through the domain rail, 10 mV rms white to 20 MHz
 ac lin 2001 0 20meg
@@ -107,12 +103,12 @@ let h2   = mag(v(inp_n) - v(inn_n))^2
 let nh   = length(h2)
 let hsum = mean(h2) * nh - 0.5 * (h2[0] + h2[nh - 1])
 let vn   = 1e6 * 10m * sqrt(hsum / (nh - 1))
-echo xmit.supply_noise_uv = $&vn
+echo supply_noise_uv = $&vn
 
 * filter noise at the comparator input
 noise v(inp_ac,inn_ac) VSPAC dec 20 1k 10g
 let vnf = 1e6 * onoise_total
-echo xmit.noise_uv = $&vnf
+echo noise_uv = $&vnf
 
 * clamp release, read one half cycle after cal falls
 tran 0.1n 150n 0 0.5n
@@ -122,8 +118,8 @@ meas tran vdiff find vd at=112.5n
 meas tran vstep find vc at=112.5n
 let clamp_err = 1e6 * abs(vdiff)
 let clamp_cm  = 1e6 * vstep
-echo xmit.clamp_error_uv = $&clamp_err
-echo xmit.clamp_step_uv = $&clamp_cm
+echo clamp_error_uv = $&clamp_err
+echo clamp_step_uv = $&clamp_cm
 .endc
 
 .end

@@ -4,6 +4,7 @@
 `timescale 1ns / 1ps
 
 // BENCH_STARTUP  start-up only: settle cycles, then the first measurement window
+// BENCH_DRIFT    start-up, then meter marks the first measurement window
 // default        whole run: counts at +1 mV and -1 mV, scan reads, disable
 
 module maziq_bench_top (
@@ -19,10 +20,15 @@ module maziq_bench_top (
     output logic done,
     output logic negative,
     output logic meter,
-    output logic counting
+    output logic counting,
+    output logic finished
 );
 
+`ifdef BENCH_STARTUP
+    localparam int COUNTED        = 200;
+`else
     localparam int COUNTED        = 128;
+`endif
     localparam int SETTLE_TIMEOUT = 1100;
 
     logic rst_n = 1'b0;
@@ -37,6 +43,7 @@ module maziq_bench_top (
         negative = 1'b0;
         meter    = 1'b0;
         counting = 1'b0;
+        finished = 1'b0;
     end
 
     maziq_seq sequencer (
@@ -85,6 +92,7 @@ module maziq_bench_top (
     endtask
 
     int settle;
+    int coarse;
     int count_pos;
     int count_neg;
     int sign_errors;
@@ -103,13 +111,17 @@ module maziq_bench_top (
         wait (pre);
         wait (!pre);
         settle = 0;
+        coarse = 0;
         while (!done && settle < SETTLE_TIMEOUT) begin
             @(negedge clk);
             #0.5 settle++;
+            if (gear) coarse++;
         end
         $display("settle_cycles = %0d", settle);
+        $display("coarse_cycles = %0d", coarse);
         if (!done) begin
             $display("note: no DONE within %0d cycles of the preset", SETTLE_TIMEOUT);
+            #1 finished = 1'b1;
             $finish;
         end
 
@@ -117,6 +129,12 @@ module maziq_bench_top (
         count_decisions(count_pos);
         $display("first_window_count = %0d", count_pos);
         $display("first_window_cycles = %0d", COUNTED);
+`elsif BENCH_DRIFT
+        // the pumps hold through the first measurement window
+        #1 meter = 1'b1;
+        wait (cal);
+        #1 meter = 1'b0;
+        repeat (2) @(negedge clk);
 `else
         // measurement window at +1 mV
         #1 meter = 1'b1;
@@ -150,6 +168,7 @@ module maziq_bench_top (
         $display("disabled_change = %0d", scan_disabled > scan_neg ? scan_disabled - scan_neg : scan_neg - scan_disabled);
 `endif
         $display("note: tester finished");
+        #1 finished = 1'b1;
     end
 
 endmodule

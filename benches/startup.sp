@@ -1,0 +1,37 @@
+startup bench: core and sequencer from TEST_EN low with the 20 mV pre-offset
+* ------------------------------------------------------------------------------
+* startup.sp : start-up calibration and first-window count
+* ------------------------------------------------------------------------------
+
+* Run by benches/transient.py, which fills in the $ names.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $ROOT/spice/maziq_core.spice
+.include $SIGNOFF_DIR/injection.inc
+
+.param idomain = 0
+.include $ROOT/benches/fixture.inc
+
+aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d negative_d meter_d counting_d finished_d] sequencer
+.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/maziq_bench_startup.vvp"] delay=100p
+
+.control
+set num_threads=1
+save v(clk) v(pre) v(done) v(counting) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+
+* pre-offset, added to the device's own corner and mismatch shift
+let shift = @m.xcore.xcomp.$SHIFT_DEVICE.msky130_fd_pr__nfet_01v8[delvto]
+alter @m.xcore.xcomp.$SHIFT_DEVICE.msky130_fd_pr__nfet_01v8[delvto] = $&shift + 0.02
+let shifted = @m.xcore.xcomp.$SHIFT_DEVICE.msky130_fd_pr__nfet_01v8[delvto]
+echo "delvto_before = $&shift"
+echo "delvto_after = $&shifted"
+
+stop when v(finished) gt 0.9
+tran 0.1n $TSTOP 0 0.5n
+
+set wr_singlescale
+set wr_vecnames
+wrdata $SIGNOFF_DIR/startup.dat v(clk) v(pre) v(done) v(counting) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+.endc
+
+.end
