@@ -20,9 +20,14 @@ XBC    vbc vbc 0 0 sky130_fd_pr__nfet_01v8 W=0.5 L=4 ad=0.145 as=0.145 pd=1.58 p
 * Evaluation operating point
 * ==============================================================================
 
-* The clock is held high, so the equalizer is off and both feet conduct. With
-* equal inputs the latch rests at its balanced (metastable) point.
+* The clock is held high, so the equalizer is off and the latch tail is
+* boosted. With equal inputs the latch rests at its balanced (metastable)
+* point. The calibration foot conducts only in the low phase, so its gate
+* (the clock inverter output) is overridden high to keep the calibration
+* pair's noise in the estimate. This is pessimistic, because the preamplifier
+* loads then carry the calibration current as well.
 Vclk   clk_c 0 {vdd}
+Vcal   xdut.clk_b 0 {vdd}
 Vin    inp   vdd dc 0 ac 1
 Vref   inn   vdd 0
 Vcp    vcp   0 0.9

@@ -87,10 +87,12 @@ tran 0.1n 4.5u 0 0.5n
 * first high decision
 * dec is high when inp is above inn, and the shift on xmi1 holds it low until
 * inp - inn passes the offset. The search is done on the vectors rather than
-* with meas, so a run without a flip still prints a bound.
+* with meas. A run without a flip inside the ramp prints no figure, so it
+* fails rather than passing on a bound.
 let high = (v(dec) gt dec_threshold) and (time gt ramp_start)
 let first_high = vecmin(time*high + (1 - high))
 let edge = period*floor(first_high/period)
+let flipped = (first_high lt 1m) and (edge - period/2 gt ramp_start)
 
 * input at the comparator
 * The drop is read at inp and inn, past the filter, so the filter lag (about
@@ -98,25 +100,20 @@ let edge = period*floor(first_high/period)
 * cycle before the first high decision, midway between it and the last low one.
 let vin = v(xcore.inp) - v(xcore.inn)
 let read_at = edge - period/2
-if first_high gt 1m
-  let read_at = 4.5u
-  echo "dec never went high, so the figure is a lower bound"
+if flipped
+  meas tran vin_flip find vin at=$&read_at
+  let pre_offset_mv = 1000*vin_flip
+  echo "first high decision at $&first_high s, edge $&edge s"
+  echo "pre_offset_mv = $&pre_offset_mv"
+else
+  echo "no decision flip inside the ramp, so no figure"
 end
-if read_at lt ramp_start
-  let read_at = ramp_start
-  echo "dec was high before the ramp, so the figure is an upper bound"
-end
-meas tran vin_flip find vin at=$&read_at
 
 * decisions after the flip
 let low_after = (v(dec) lt dec_threshold) and (time gt edge + period)
 if vecmax(low_after) gt 0
   echo "dec fell again after the first high decision"
 end
-
-let pre_offset_mv = 1000*vin_flip
-echo "first high decision at $&first_high s, edge $&edge s"
-echo "pre_offset_mv = $&pre_offset_mv"
 .endc
 
 .end

@@ -140,10 +140,10 @@ let span          = high_v-low_v
 let span_pumping  = hold_high-hold_low
 
 * power in uW, reference counted from VDD
-let p_bias = -1e6*vdd*(ib+5e-6)
-let p_det  = -1e6*vdd*id
-let p_pump = -1e6*vdd*ip/6
-let p_pump_idle = -1e6*vdd*ipidle/6
+let p_bias = 1e6*vdd*(ib+5e-6)
+let p_det  = 1e6*vdd*id
+let p_pump = 1e6*vdd*ip/6
+let p_pump_idle = 1e6*vdd*ipidle/6
 
 echo "coarse_step_uv = $&coarse_step"
 echo "fine_step_uv = $&fine_step"

@@ -34,3 +34,65 @@ analysis of the run. The integrated value is read from the current plot straight
 
 The comparator decks first printed ``comp.precharge_v``, which sign-off reads as a figure of its
 own. Decks print bare names and sign-off adds the bench name.
+
+2.3 Calibration foot in the noise bench
+---------------------------------------
+
+The noise bench holds the clock high and counted on the calibration foot conducting in that
+phase. Once the foot moved to the low phase (3.1), the held clock switched the calibration pair
+off and left its noise out of the estimate. The bench now drives the foot's gate node
+``xdut.clk_b`` high as well. The estimate is pessimistic, because the preamplifier loads then carry
+the calibration current and the preamplifier pole sits higher than while evaluating.
+
+3. Comparator
+=============
+
+3.1 Calibration gain
+--------------------
+
+The first comparator gave A_cal = 0.064 at tt and 0.028 at ss_cold. Its calibration foot was
+switched by clk_c, so the calibration current started at the release of the latch and reached it
+through the preamplifier pole (about 1.3 ns), while the latch regenerated with a time constant
+near 0.4 ns. The latch therefore saw about a quarter of the pair's static gain. The foot now
+conducts in the low phase (clk_b), so the calibration imbalance has settled on an and ap when the
+latch is released and only decays after it. The foot is a 7.5 uA copy of the bias behind the
+clock switch, which keeps the pair off while the bias is disabled and clk_c rests low. The pair is
+lvt (W = 1, L = 1) to leave the copy its headroom below gates at 0.9 V.
+
+A_cal is now 0.33 at tt, 0.32 at ss_cold and 0.34 at ff_hot. A trip search at
+vcp - vcn = +/-0.2 V, run outside the benches, moved the trip point by +/-49 mV at ff_hot, the
+corner where the preamplifier compresses most.
+
+3.2 Decision time at ff_hot
+---------------------------
+
+The first comparator took 4.33 ns at tt and 6.4 ns at ff_hot, where it also decided the
++/-10 uV sequence wrongly. Two causes were found. The set and reset detectors were lvt devices,
+whose threshold is near 0.05 V at ff_hot, so both conducted while the latch was still balanced
+and loaded it. The falling latch output also slewed on a 5 uA tail before a detector could turn on.
+The detectors are now standard-threshold devices, and the latch tail is 2.5 uA while precharging
+and 12.5 uA while evaluating. The equalizer and the latch input pair were narrowed to cut the
+latch capacitance.
+
+The decision now takes 3.55 ns at tt and 3.14 ns at ss_cold, and dec holds at every corner. At
+ff_hot it takes 4.15 ns, still over the 4 ns row (see ``signoff/pending``).
+
+3.3 Noise at ff_hot
+-------------------
+
+The first comparator gave 440 uV rms at tt and 610 uV at ff_hot. At ff_hot the lvt loads are
+close to zero threshold and strongly inverted, so their noise rivals the input pair's, and the
+preamplifier pole near 200 MHz set a wide noise bandwidth. The input pair was widened to
+W = 16, the cross-coupled loads were raised to 0.8 of the diodes, and a gate capacitor
+(nfet_01v8, W = 1.2, L = 1) was placed on an and on ap. The bench now gives 349 uV at tt,
+312 uV at ss_cold and 449 uV at ff_hot.
+
+3.4 Preamplifier memory
+-----------------------
+
+Trials with larger gate capacitors, or with a smaller calibration current, decided the +/-10 uV
+sequence wrongly at ff_hot after each change of sign once the low-phase preamplifier pole fell
+below about 85 MHz. The latch kicks an and ap through the gates of XML3 and XML4 as it regenerates,
+and a slow preamplifier does not settle the kick within the low phase. The gate capacitors are
+therefore limited to W = 1.2 (a pole near 100 MHz at ff_hot), and XML3 and XML4 are W = 1.
+A trial with these preamplifier sizes also decided a +/-5 uV sequence correctly at ff_hot.

@@ -47,8 +47,8 @@ XRND   low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=0.5  ad=
 * quiescent current set by the width ratio, and either side can slew hard
 * during the preset of two reservoirs.
 XFE    ftop   en_n   vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, low drop
-XFN    ftop   high   vpre   vss    sky130_fd_pr__nfet_01v8_lvt W=1    L=1    ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ pull-up follower, sized for vpre equal to mid
-XFP    fbot   low    vpre   vpre   sky130_fd_pr__pfet_01v8_lvt W=0.84 L=4    ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ pull-down follower, ratio of XRPB
+XFN    ftop   high   vpre   vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=1    ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ pull-up follower, sized for vpre equal to mid
+XFP    fbot   low    vpre   vpre   sky130_fd_pr__pfet_01v8_lvt W=8.4  L=4    ad=2.44 as=2.44 pd=17.4 ps=17.4 nf=1 $ pull-down follower, ratio of XRPB
 XFF    fbot   en     vss    vss    sky130_fd_pr__nfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, low drop
 CWP    vpre   vss    5f $ wire load
 

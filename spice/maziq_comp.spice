@@ -18,35 +18,54 @@ XMK  tail vbc  src  vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.5
 
 * The input pair works continuously, so its noise is band-limited by the
 * preamplifier pole rather than by the fast regeneration of the latch.
-XMI1 an   inp  tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ weak inversion for gm/I, L for matching
-XMI2 ap   inn  tail vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ matched to XMI1
+XMI1 an   inp  tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ weak inversion for gm/I, L for matching
+XMI2 ap   inn  tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ matched to XMI1
 
 * Diode loads set the common mode near VDD - 0.45 V, high enough to keep the
 * input pair saturated at ss_cold, and the cross-coupled pair raises the gain.
 XMD1 an   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
 XMD2 ap   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
-XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 nf=1 $ 0.7 of the diode, gain near 5
-XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.4 L=0.35 ad=0.41 as=0.41 pd=3.38 ps=3.38 nf=1 $ 0.7 of the diode
+XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.6 L=0.35 ad=0.46 as=0.46 pd=3.78 ps=3.78 nf=1 $ 0.8 of the diode, gain near 7 while evaluating
+XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.6 L=0.35 ad=0.46 as=0.46 pd=3.78 ps=3.78 nf=1 $ 0.8 of the diode
+
+* Gate capacitors slow the preamplifier pole, which narrows the noise
+* bandwidth and holds the calibration imbalance longer after release. The
+* pole must still settle the latch kickback within the low phase, so keep it
+* near 100 MHz at ff_hot.
+XMPN vss  an   vss  vss sky130_fd_pr__nfet_01v8 W=1.2 L=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ about 10 fF, inverted at every corner
+XMPP vss  ap   vss  vss sky130_fd_pr__nfet_01v8 W=1.2 L=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ matched to XMPN
 
 * wire load
 CWAN an vss 2f
 CWAP ap vss 2f
 
 * ==============================================================================
-* Calibration pair and its foot
+* Calibration pair and its foot, low phase
 * ==============================================================================
 
-XMC1 an   vcp  foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ gm near 0.3 of the input pair at 0.9 V
-XMC2 ap   vcn  foot vss sky130_fd_pr__nfet_01v8 W=0.5 L=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 nf=1 $ matched to XMC1
-XMF  foot clk_c vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
+* The foot conducts while the latch is equalized, so the calibration
+* imbalance has settled on an and ap when the latch is released. A foot on
+* clk_c reached the latch only through the preamplifier pole and gave about a
+* quarter of the pair's static gain. The foot current is a bias copy, so the
+* pair is off whenever the bias is disabled and clk_c rests low.
+XMC1 an   vcp  foot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lvt leaves the foot above 0.1 V at 0.9 V gates
+XMC2 ap   vcn  foot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XMC1
+XMS1 foot vbn  fsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
+XMS2 foot vbn  fsw  vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half copy, 7.5 uA in all
+XMF  fsw  clk_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
 
 * ==============================================================================
-* Latch input stage, 5 uA, runs in both phases
+* Latch input stage, 2.5 uA precharging, 12.5 uA evaluating
 * ==============================================================================
 
-XMT3 ltail vbn vss  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
-XML3 outn ap   ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ small load on the preamplifier
-XML4 outp an   ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ matched to XML3
+* The falling latch output slews on the tail current before a detector
+* turns on, so the tail is raised only while evaluating.
+XMT3 ltail vbn vss  vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half copy, sets the precharge level
+XMT4 ltail vbn lsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
+XMT5 ltail vbn lsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ second copy, 10 uA boost
+XMTS lsw  clk_c vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
+XML3 outn ap   ltail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small kickback onto the preamplifier
+XML4 outp an   ltail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XML3
 
 * ==============================================================================
 * Regenerative latch and precharge
@@ -54,7 +73,7 @@ XML4 outp an   ltail vss sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.
 
 XML1 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small for speed, level stays above 0.9 V at ss_cold
 XML2 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XML1
-XMEQ outp clk_c outn vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ equalizer, settles well within the low phase
+XMEQ outp clk_c outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ equalizer, narrow for latch speed, settles within the low phase
 
 * wire load
 CWP outp vss 2f
@@ -64,6 +83,7 @@ CWN outn vss 2f
 * Clock inverter
 * ==============================================================================
 
+* clk_b drives the detector clears and the calibration foot
 XMCKP clk_b clk_c vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum inverter
 XMCKN clk_b clk_c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum inverter
 
@@ -73,9 +93,11 @@ XMCKN clk_b clk_c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 
 
 * Each detector conducts only when its own output exceeds the other by a
 * threshold, so set and reset are never active together, and both are held
-* low while the latch is equalized.
-XMDS set   outn outp vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ small load on the latch
-XMDR reset outp outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.42 L=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ matched to XMDS
+* low while the latch is equalized. The detectors are standard-threshold
+* devices, because an lvt pfet is near zero threshold at ff_hot, where both
+* detectors conducted at balance and loaded the latch.
+XMDS set   outn outp vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, small load on the latch
+XMDR reset outp outn vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ matched to XMDS
 XMCS set   clk_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ clears set in the low phase
 XMCR reset clk_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ clears reset in the low phase
 

@@ -31,7 +31,12 @@ The table gives every figure measured so far, with the run that made it.
 
 | Figure               | Value                  | Limit     | Run                                      | Source    |
 |----------------------|------------------------|-----------|------------------------------------------|-----------|
-| noise.vn_in_uv       | 440 (tt) to 610 (ff_hot) | <= 500  | `signoff run signoff/maziq.toml`, noise bench | schematic, .noise estimate |
+| noise.vn_in_uv       | 349 (tt), 312 (ss_cold), 449 (ff_hot) | <= 500 | `signoff sim signoff/maziq.toml noise` | schematic, .noise estimate |
+| comp.a_cal           | 0.33 (tt), 0.32 (ss_cold), 0.34 (ff_hot) | >= 0.2 | `signoff sim signoff/maziq.toml comp` | schematic |
+| comp.decision_ns     | 3.55 (tt), 3.14 (ss_cold), 4.15 (ff_hot) | <= 4 | `signoff sim signoff/maziq.toml comp` | schematic |
+| comp.precharge_v     | 1.40 (tt), 1.02 (ss_cold), 1.76 (ff_hot) | >= 0.4 | `signoff sim signoff/maziq.toml comp` | schematic |
+| comp.dec_holds       | 1 at every corner      | >= 1      | `signoff sim signoff/maziq.toml comp`    | schematic |
+| comp.power_uw        | 38.4 (tt)              | <= 40     | `signoff sim signoff/maziq.toml comp`    | schematic, comparator alone |
 | whole.count_split    | 256                    | >= 100    | `make whole` (whole bench, tt)           | schematic, no injected noise |
 | whole.sign_errors    | 0                      | <= 0      | `make whole` (whole bench, tt)           | schematic |
 | whole.disabled_change | 0                     | <= 0      | `make whole` (whole bench, tt)           | schematic |
@@ -39,8 +44,9 @@ The table gives every figure measured so far, with the run that made it.
 | Sequencer window test | 800 checks, 0 failed  |           | `make test-rtl`                          | RTL       |
 
 The whole bench does not yet inject the comparator's noise, so every decision at +/-1 mV agrees
-and the split is the largest possible. Every open row is listed in `signoff/pending`, which CI
-prints.
+and the split is the largest possible. The whole-bench figures predate the comparator's low-phase
+calibration foot and have not been taken again. Every open row is listed in `signoff/pending`,
+which CI prints.
 
 ## 3. Tools
 
