@@ -23,8 +23,9 @@ STEP_DELAY    = 5e-9       # noise steps after the decision of its cycle
 EDGE          = 0.1e-9
 PULSE_CYCLE   = 4
 PULSE_HEIGHT  = 1e-3
-RESPONSE_TAPS = 16
+RESPONSE_TAPS = 48
 PRE_OFFSET    = 0.02
+INJECTION_TOLERANCE = 0.1
 
 # cycles to the end of each tester, with the margin that the stop condition cuts
 BENCHES = {
@@ -120,10 +121,14 @@ def input_response(run):
 
 
 def injection(run, bench, sigma, response):
+    """Noise source for the whole run, periodic in two half periods."""
     cycles = BENCHES[bench]["cycles"]
-    target = [sigma * value for value in paired_sequence(run.seed + 1, BENCHES[bench]["half_period"], cycles)]
-    source = shape(target, response)
+    half_period = BENCHES[bench]["half_period"]
+    period = [sigma * value for value in paired_sequence(run.seed + 1, half_period, 2 * half_period)]
+    steps = shape(period, response)
+    source = [steps[index % len(steps)] for index in range(cycles)]
     run.write("injection.inc", pwl_source("vnz", "nz", pwl_points(source, PERIOD, STEP_DELAY, EDGE)))
+    print_figure("source_rms_mv", float(np.std(steps)) * 1e3)
     return cycles * PERIOD
 
 
@@ -165,8 +170,11 @@ def print_figure(name, value, form="{:.4g}"):
 
 def noise_figures(table, sigma, start, stop):
     inputs = window_inputs(table, start, stop)
+    injected = float(np.std(inputs))
     print_figure("noise_rms_uv", sigma * 1e6)
-    print_figure("injected_rms_uv", np.std(inputs) * 1e6)
+    print_figure("injected_rms_uv", injected * 1e6)
+    if abs(injected / sigma - 1) > INJECTION_TOLERANCE:
+        raise MeasurementError(f"the injected noise is {injected * 1e6:.1f} uV rms against {sigma * 1e6:.1f} uV")
     print_figure("input_mean_uv", np.mean(inputs) * 1e6)
     print_figure("window_samples", len(inputs), "{:d}")
 

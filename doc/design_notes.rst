@@ -96,3 +96,45 @@ below about 85 MHz. The latch kicks an and ap through the gates of XML3 and XML4
 and a slow preamplifier does not settle the kick within the low phase. The gate capacitors are
 therefore limited to W = 1.2 (a pole near 100 MHz at ff_hot), and XML3 and XML4 are W = 1.
 A trial with these preamplifier sizes also decided a +/-5 uV sequence correctly at ff_hot.
+
+4. Bias
+=======
+
+4.1 Reservoir level at the end of the preset
+--------------------------------------------
+
+The first startup run (schematic, tt) released the preset with both reservoirs at 0.80 V, while
+vpre settles to 0.945 V. The push-pull follower of the vpre replica ran at the chain's own small
+current, so it charged the two reservoirs, about 10 pF each, on a slow subthreshold tail. Both
+followers were widened ten times at their lengths, which keeps their ratio and the output level.
+vpre then reached 0.952 V 0.85 us after TEST_EN and settled at 0.962 V, and the bias power rose
+from 9.4 uW to 11.7 uW (schematic, pump bench at tt). The startup bench prints the level at the
+release (preset_level_v).
+
+5. Benches
+==========
+
+5.1 Supply parameter in the control block
+-----------------------------------------
+
+The first whole bench measured its power with ``{vdd}`` inside ``.control``, where the netlist
+parameter is not a vector. Every count was printed, but the measures failed after a 29-minute run
+and voided the row. The transient benches now write their waveforms with ``wrdata``, and
+``benches/transient.py`` reads the markers, the power and the injected noise from them.
+
+5.2 Noise shaping at ss_cold
+----------------------------
+
+The sampled response of the input path to one noise step has its first sample smaller than its
+second, because the comparator's 1 pF input node adds a second pole. At ss_cold this puts a zero of
+the response outside the unit circle (at -1.12), and the first, causal inverse diverged within 20
+cycles. The noise sequence is periodic and known before the run, so the source is now divided by
+the response on the period's own frequency grid, which is the stable two-sided inverse. The source
+is then about 11 mV rms for 350 uV at the comparator, and every run checks that the injected rms
+at the comparator input is within 10 % of the .noise estimate.
+
+5.3 A pre-offset that never flips
+---------------------------------
+
+The first preoffset deck printed the end of its ramp as a bound when dec never flipped, which the
+row would have read as a pass. It now prints no figure in that case, so the run fails.

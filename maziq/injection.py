@@ -5,6 +5,8 @@ import math
 import random
 from statistics import NormalDist
 
+import numpy as np
+
 from maziq.measure import MeasurementError
 
 
@@ -38,29 +40,34 @@ def paired_sequence(seed, half_period, cycles):
 # ==============================================================================
 # Shaping through the input path
 # ==============================================================================
-def shape(target, response, limit=50.0):
-    """Source steps that give target at the sampling instants.
+def shape(period, response, limit=100.0):
+    """One period of source steps whose periodic response is period itself.
 
     response[i] is the sampled input-path output i samples after a source step
     of one cycle and unit height, beginning with the first sample after the
-    step. Source value k then reaches sample k + 1 + i through response[i],
-    and the recursion removes the memory of the earlier steps.
+    step, so period[k] appears at the first sample after source step k. The
+    input path's sampled response has a zero outside the unit circle at some
+    corners, so no causal recursion inverts it. The source is periodic and
+    known in advance, and the division is done on the period's own frequency
+    grid, which gives the stable, two-sided inverse. The source is refused
+    when it would exceed limit times the noise, where the input path would
+    no longer be linear.
     """
-    if not response or response[0] <= 0:
-        raise MeasurementError("the input path's first response sample must be positive")
-    scale = max(abs(value) for value in target) or 1.0
-    source = []
-    for index in range(len(target)):
-        carried = sum(response[lag] * source[index - lag] for lag in range(1, len(response)) if index - lag >= 0)
-        value = (target[index] - carried) / response[0]
-        if abs(value) > limit * scale:
-            raise MeasurementError(f"shaping diverges at cycle {index}: the input path is not minimum phase")
-        source.append(value)
-    return source
+    length = len(period)
+    if len(response) > length:
+        raise MeasurementError("the response is longer than the noise period")
+    gain = np.fft.rfft(np.asarray(response, dtype=float), length)
+    if np.min(np.abs(gain)) < 1e-9 * np.max(np.abs(gain)):
+        raise MeasurementError("the input path removes a frequency of the noise period")
+    target = np.asarray(period, dtype=float)
+    source = np.fft.irfft(np.fft.rfft(target) / gain, length)
+    if np.std(source) > limit * np.std(target):
+        raise MeasurementError(f"the source would be {np.std(source) / np.std(target):.0f} times the noise it makes")
+    return [float(value) for value in source]
 
 
 def convolve(source, response):
-    """Samples of the input path's output, target[k] at the sample after step k."""
+    """Samples of the input path's output, source step k reaching sample k + 1 + i."""
     return [
         sum(response[lag] * source[index - lag] for lag in range(len(response)) if index - lag >= 0)
         for index in range(len(source))

@@ -39,23 +39,28 @@ def test_neighbours_are_nearly_uncorrelated():
 # ==============================================================================
 # Shaping
 # ==============================================================================
-def one_pole(pole, delay_share, length=12):
-    first = 1 - pole ** delay_share
-    return [first] + [(1 - pole) * pole ** (lag - 1 + delay_share) for lag in range(1, length)]
+def two_pole(first_share, pole, length=48):
+    """A sampled low-pass whose first sample is small, as at ss_cold."""
+    return [first_share] + [(1 - pole) * pole ** (lag - 1) for lag in range(1, length)]
 
 
-def test_shaping_inverts_the_path():
-    response = one_pole(0.78, 0.8)
-    target = paired_sequence(1, 50, 300)
-    output = convolve(shape(target, response), response)
-    assert max(abs(a - b) for a, b in zip(output, target)) < 1e-9
+@pytest.mark.parametrize("first_share", [0.12, 0.088])
+def test_shaping_inverts_the_path_in_steady_state(first_share):
+    response = two_pole(first_share, 0.816)
+    period = paired_sequence(1, 64, 128)
+    source = shape(period, response) * 4
+    output = convolve(source, response)
+    steady = output[256:]
+    assert max(abs(a - b) for a, b in zip(steady, period * 2)) < 1e-6
 
 
-def test_shaping_refuses_a_path_it_cannot_invert():
+def test_shaping_refuses_a_path_that_removes_a_frequency():
     with pytest.raises(MeasurementError):
-        shape([1.0, 0.0, 0.0], [0.0, 1.0])
+        shape(paired_sequence(1, 64, 128), [0.5, 0.5])
     with pytest.raises(MeasurementError):
-        shape(paired_sequence(1, 50, 300), [0.1, 1.0, 0.5])
+        shape(paired_sequence(1, 4, 8), [0.1] * 9)
+    with pytest.raises(MeasurementError):
+        shape(paired_sequence(1, 1, 2), [0.5, 0.499])
 
 
 # ==============================================================================
