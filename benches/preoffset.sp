@@ -16,10 +16,12 @@ iref   vdd     iref 5u
 * ==============================================================================
 * Sensed domain
 * ==============================================================================
-* The domain draws 1 mA for the first four cycles, then ramps to 3.2 mA over
-* 176 cycles, about 0.125 mV of drop per cycle at 10 ohm.
+* The domain draws 1 mA (10 mV) for four cycles and ramps to 19 mV in 40
+* cycles. The ramp then slows to 20 uV a cycle up to 21 mV, where the flip is
+* expected, so the reading resolves the small native offset, and finishes at
+* 32 mV in 50 cycles.
 cdomain vddd 0 100p
-idomain vddd 0 pwl(0 1m 100n 1m 4.5u 3.2m)
+idomain vddd 0 pwl(0 1m 100n 1m 1.1u 1.9m 3.6u 2.1m 4.85u 3.2m)
 
 * ==============================================================================
 * Clock
@@ -82,7 +84,7 @@ echo "xmi1 delvto $&delvto_base V, shifted to $&delvto_shifted V"
 let dec_threshold = 0.8
 let period = 25n
 let ramp_start = 100n
-tran 0.1n 4.5u 0 0.5n
+tran 0.1n 4.85u 0 0.5n
 
 * first high decision
 * dec is high when inp is above inn, and the shift on xmi1 holds it low until
@@ -96,7 +98,7 @@ let flipped = (first_high lt 1m) and (edge - period/2 gt ramp_start)
 
 * input at the comparator
 * The drop is read at inp and inn, past the filter, so the filter lag (about
-* 0.5 mV at this ramp rate) needs no correction. The reading is taken half a
+* 0.1 mV on the slow ramp) needs no correction. The reading is taken half a
 * cycle before the first high decision, midway between it and the last low one.
 let vin = v(xcore.inp) - v(xcore.inn)
 let read_at = edge - period/2

@@ -277,7 +277,7 @@ def whole(run):
     inside = (table["time"] >= start) & (table["time"] <= end)
     time = table["time"][inside]
     current = -(table["i(vvdd)"][inside] + table["i(vdomain)"][inside])
-    average = np.trapz(current, time) / (time[-1] - time[0])
+    average = np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])
     print_figure("power_uw", average * run.vdd * 1e6)
 
 

@@ -30,8 +30,8 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - blocker
      - A_cal of at least 0.2, source span of at least 0.8 V, decimation by 8 in the fine gear,
        pre-offset as a threshold shift inside the comparator.
-     - Pump steps at D = 0 and at the held D (pump bench, *later* in CI), startup with the shift
-       (*later*), model offset (*later*).
+     - Pump steps at D = 0 and at the held D (``pump`` bench), startup with the shift at every
+       corner and mismatch sample, model offset (*later*).
    * - R3
      - A diode reducer sets the gear ratio, which then spreads by 2.7 over the corners.
      - major
@@ -41,8 +41,8 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - Calibration on transistors runs without noise, and C/G reads a 300 uV offset as 267 uV.
      - major
      - Offset converted as sigma Phi^-1((1 + C/N) / 2).
-     - ``tests/test_measure.py`` known answers (factor of 2, sign, garbled and missing counts);
-       model offset (*later*).
+     - ``tests/test_measure.py`` known answers (factor of 2, sign, garbled and missing counts),
+       used by the startup bench; model offset (*later*).
    * - R5
      - An output NAND latch sees both inputs active during precharge, so every cycle reads as one.
      - major
@@ -63,7 +63,8 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - The reservoirs start near VSS when released with the comparator clock, and settling fails.
      - major
      - The bias starts with TEST_EN and the reservoirs are preset to vpre for 32 cycles.
-     - startup and whole start from TEST_EN low (startup *later*).
+     - startup and whole start from TEST_EN low, and startup prints the reservoir level at the
+       release (preset_level_v).
    * - R9
      - VDD noise against the domain's 100 pF on VDDD becomes a differential drop.
      - major
@@ -107,10 +108,10 @@ below.
    * - S1
      - Counting settling only to the first reversal hides a start-up of 280 to 405 cycles, since a
        200-cycle fine window follows lock.
-     - fixed in the logic, bench *later*
+     - fixed
      - The first fine window is 64 cycles, its first 32 at one request per decision. Settling is
-       counted from the end of the preset to DONE, as the tester in ``tb/maziq_bench_top.sv``
-       does.
+       counted from the end of the preset to DONE by the tester in ``tb/maziq_bench_top.sv``, and
+       the startup bench prints it with the 20 mV pre-offset applied.
    * - S2
      - Calibration without noise hides a fine-gear residual near 88 uV rms.
      - partly fixed, model *later*
@@ -118,8 +119,10 @@ below.
        calibration is to be gated when the model is built.
    * - S3
      - A drift bench that locks with vcp near vcn sees no differential leakage.
-     - not built yet
-     - The drift bench must apply the 20 mV shift on each side in turn and report the larger.
+     - fixed
+     - The drift bench locks twice, with the 20 mV shift on xmi1 and then on xmi2, and reports the
+       larger change of vcp - vcn over the held window. A_cal is taken from the two held
+       corrections of the same run.
    * - S4
      - A synchronized SCAN_EN delays shifting, so a 24-clock readout returns a quarter of the count.
      - fixed
@@ -128,5 +131,9 @@ below.
        read it that way.
    * - S5
      - Noise filtered by the input path is correlated, so 200 decisions are worth about 22.
-     - not built yet
-     - The noise source must be shaped to cancel the filter's memory and paired with its negative.
+     - fixed
+     - The source is divided by the input path's sampled response, so the samples at the
+       comparator are the seeded sequence itself. The sequence is antiperiodic in half a window,
+       so every window holds each value with its negative wherever it starts, and its magnitudes
+       are the quantiles of the normal distribution. ``tests/test_injection.py`` checks the
+       pairing and the inverse, and every run checks the injected rms against the estimate.
