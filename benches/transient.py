@@ -61,6 +61,21 @@ class Run:
             text = text.replace(token, tokens[token])
         return text
 
+    def sequencer(self, image):
+        """Link the tester's Icarus image into the run folder.
+
+        ngspice folds a deck's paths to lower case, so the image is reached
+        through a lower-case name relative to the run folder.
+        """
+        target = os.path.join(self.root, "build", "vvp", image)
+        if not os.path.isfile(target):
+            raise MeasurementError(f"{target} is missing; run make sim")
+        link = os.path.join(self.folder, image.lower())
+        if os.path.lexists(link):
+            os.remove(link)
+        os.symlink(target, link)
+        return image.lower()
+
     def simulate(self, name, text):
         deck = os.path.join(self.folder, f"{name}.sp")
         log = os.path.join(self.folder, f"{name}.log")
@@ -71,6 +86,7 @@ class Run:
         with open(log, errors="replace") as handle:
             output = handle.read()
         errors = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal"))]
+        errors += [line for line in output.splitlines() if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
         if result.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit code {result.returncode}"
             raise MeasurementError(f"{name}: ngspice failed ({detail}); see {log}")
@@ -198,7 +214,7 @@ def check_shift(figures):
 
 def startup(run):
     sigma, stop = prepare(run, "startup")
-    log = run.simulate("startup", run.render("benches/startup.sp", TSTOP=f"{stop:.4e}", SHIFT_DEVICE="xmi1"))
+    log = run.simulate("startup", run.render("benches/startup.sp", TSTOP=f"{stop:.4e}", SHIFT_DEVICE="xmi1", SEQUENCER=run.sequencer("maziq_bench_startup.vvp")))
     figures = read_figures(log)
     check_shift(figures)
     table = run.table("startup.dat")
@@ -225,9 +241,9 @@ def startup(run):
     print_figure("offset_uv", abs(offset) * 1e6)
 
 
-def drift_side(run, side, stop):
+def drift_side(run, side, stop, image):
     name = f"drift_{side}"
-    log = run.simulate(name, run.render("benches/drift.sp", TSTOP=f"{stop:.4e}", SHIFT_DEVICE=side, RUN=name))
+    log = run.simulate(name, run.render("benches/drift.sp", TSTOP=f"{stop:.4e}", SHIFT_DEVICE=side, RUN=name, SEQUENCER=image))
     figures = read_figures(log)
     check_shift(figures)
     table = run.table(f"{name}.dat")
@@ -240,8 +256,9 @@ def drift_side(run, side, stop):
 
 def drift(run):
     _, stop = prepare(run, "drift")
+    image = run.sequencer("maziq_bench_drift.vvp")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        sides = list(pool.map(lambda side: drift_side(run, side, stop), ["xmi1", "xmi2"]))
+        sides = list(pool.map(lambda side: drift_side(run, side, stop, image), ["xmi1", "xmi2"]))
 
     # the two locks hold corrections of opposite sign for the same 20 mV
     (held_one, end_one, cycles_one), (held_two, end_two, cycles_two) = sides
@@ -260,7 +277,7 @@ def drift(run):
 
 def whole(run):
     sigma, stop = prepare(run, "whole")
-    log = run.simulate("whole", run.render("benches/whole.sp", TSTOP=f"{stop:.4e}"))
+    log = run.simulate("whole", run.render("benches/whole.sp", TSTOP=f"{stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
     figures = read_figures(log)
     table = run.table("whole.dat")
     half = run.vdd / 2

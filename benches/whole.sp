@@ -14,7 +14,7 @@ whole bench: MAZIQ core and sequencer from reset, +1 mV and -1 mV counts
 .include $ROOT/benches/fixture.inc
 
 aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d negative_d meter_d counting_d finished_d] sequencer
-.model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/vvp/maziq_bench_top.vvp"] delay=100p
+.model sequencer d_cosim simulation="ivlng" sim_args=["$SEQUENCER"] delay=100p
 
 .control
 set num_threads=1

@@ -138,3 +138,25 @@ at the comparator input is within 10 % of the .noise estimate.
 
 The first preoffset deck printed the end of its ramp as a bound when dec never flipped, which the
 row would have read as a pass. It now prints no figure in that case, so the run fails.
+
+5.4 Lower-case paths to the sequencer image
+-------------------------------------------
+
+ngspice folds a deck to lower case, the d_cosim path as well, so a run under a folder with a
+capital letter found no Icarus image. ngspice only warned, and the transient ran with a dead
+sequencer to its end. The runner now links the image into the run folder under a lower-case name,
+and fails a run whose log shows that warning.
+
+6. Pumps
+========
+
+6.1 Coarse step at ss_cold
+--------------------------
+
+Start-up settling at ss_cold took 288 cycles (schematic, startup bench, nominal sample) against
+139 at tt, because the coarse step per reservoir is 129 uV there and 316 uV at tt (pump bench). A
+trial that widened the source and gear switches three times and the gear capacitor from 1.6 to
+2 um raised the ss_cold step to 191 uV, but it doubled the fine step at tt (81 to 169 uV) and
+raised the charge that every pump event injects into both reservoirs, which pulls their common
+mode down. It was not kept. Its startup runs were lost to the path fault of 5.4, so the settling
+it gives is not known.

@@ -27,26 +27,32 @@ the comparator's offset in calibration windows that alternate with 200-cycle mea
 
 ## 2. Results
 
-The table gives every figure measured so far, with the run that made it.
+Every figure below comes from the schematic netlists (no layout is drawn yet) and names the
+`signoff sim` run that made it. The transient benches inject the comparator's own .noise estimate
+at the sense input, as described in section 5.
 
-| Figure               | Value                  | Limit     | Run                                      | Source    |
-|----------------------|------------------------|-----------|------------------------------------------|-----------|
-| noise.vn_in_uv       | 349 (tt), 312 (ss_cold), 449 (ff_hot) | <= 500 | `signoff sim signoff/maziq.toml noise` | schematic, .noise estimate |
-| comp.a_cal           | 0.33 (tt), 0.32 (ss_cold), 0.34 (ff_hot) | >= 0.2 | `signoff sim signoff/maziq.toml comp` | schematic |
-| comp.decision_ns     | 3.55 (tt), 3.14 (ss_cold), 4.15 (ff_hot) | <= 4 | `signoff sim signoff/maziq.toml comp` | schematic |
-| comp.precharge_v     | 1.40 (tt), 1.02 (ss_cold), 1.76 (ff_hot) | >= 0.4 | `signoff sim signoff/maziq.toml comp` | schematic |
-| comp.dec_holds       | 1 at every corner      | >= 1      | `signoff sim signoff/maziq.toml comp`    | schematic |
-| comp.power_uw        | 38.4 (tt)              | <= 40     | `signoff sim signoff/maziq.toml comp`    | schematic, comparator alone |
-| whole.count_split    | 256                    | >= 100    | `make whole` (whole bench, tt)           | schematic, no injected noise |
-| whole.sign_errors    | 0                      | <= 0      | `make whole` (whole bench, tt)           | schematic |
-| whole.disabled_change | 0                     | <= 0      | `make whole` (whole bench, tt)           | schematic |
-| Settling, end of preset to DONE | 79 cycles   |           | `make whole` (whole bench, tt, no pre-offset) | schematic |
-| Sequencer window test | 800 checks, 0 failed  |           | `make test-rtl`                          | RTL       |
+| Figure | tt | ss_cold | ff_hot | Limit | Run |
+|--------|----|---------|--------|-------|-----|
+| whole.count_split | 256 | 256 | 246 | >= 100 | `signoff sim signoff/maziq.toml whole --corner C` |
+| whole.sign_errors | 0 | 0 | 0 | <= 0 | same |
+| whole.disabled_change | 0 | 0 | 0 | <= 0 | same |
+| whole.power_uw | 74.9 | (57.8) | (114.2) | <= 110 at tt | same |
+| startup.settle_cycles | 139 (132 to 152) | 288 (216 to 348) | 122 (118 to 129) | <= 256 | `signoff sim signoff/maziq.toml startup --corner C` |
+| startup.offset_uv | 39 (10 to 45) | 16 (64 to 230) | 34 (5 to 85) | <= 300 | same |
+| startup.preset_level_v | 0.948 | 0.798 | 1.167 | | same |
+| preoffset.pre_offset_mv | 20.10 | 20.19 | 20.05 | >= 20 | `signoff sim signoff/maziq.toml preoffset --corner C` |
+| drift.drift_uv | | | 0.51 | <= 50 at ff_hot | `signoff sim signoff/maziq.toml drift --corner ff_hot` |
+| noise.vn_in_uv | 349 | 312 | 449 | <= 500 | `signoff sim signoff/maziq.toml noise --corner C` |
+| comp.a_cal | 0.33 | 0.32 | 0.34 | >= 0.2 | `signoff sim signoff/maziq.toml comp --corner C` |
+| comp.decision_ns | 3.55 | 3.14 | 4.15 | <= 4 | same |
+| comp.precharge_v | 1.40 | 1.02 | 1.76 | >= 0.4 | same |
+| comp.dec_holds | 1 | 1 | 1 | >= 1 | same |
+| Sequencer window test | 800 checks, 0 failed | | | | `make test-rtl` (RTL) |
 
-The whole bench does not yet inject the comparator's noise, so every decision at +/-1 mV agrees
-and the split is the largest possible. The whole-bench figures predate the comparator's low-phase
-calibration foot and have not been taken again. Every open row is listed in `signoff/pending`,
-which CI prints.
+The startup figures give the nominal run and, in parentheses, the range over four mismatch
+samples. The power row holds at tt alone, so the other corners are printed for information. Two
+rows are unmet, settle at ss_cold and the decision time at ff_hot, and both stand with their
+reasons in `signoff/pending`, which CI prints with every other open row.
 
 ## 3. Tools
 
@@ -61,3 +67,25 @@ line is `SIGNOFF PASS` is signed off. Python packages are installed into `build/
 |--------------|----------------------------------------------------------------|
 | `make whole` | Runs the whole-circuit bench at tt and prints its counts       |
 | `make test`  | Runs the Python and RTL tests, then `signoff run signoff/maziq.toml` |
+
+## 5. Benches
+
+The transistor benches are ngspice decks in `benches/`. The comparator, noise, preoffset, xmit and
+pump benches are plain decks. The startup, drift and whole benches run the core with the sequencer
+in d_cosim (Icarus, `tb/maziq_bench_top.sv` in one of three tester modes) and are driven by
+`benches/transient.py`, which runs three decks at each corner and sample:
+
+1. `benches/noise.sp` gives the comparator's input-referred noise sigma from .noise.
+2. `benches/input_path.sp` gives the sampled response of the sense element and input filters to
+   one noise step of one cycle.
+3. The transient deck, with a seeded noise source that steps once a cycle in the domain current.
+   The source is the seeded sequence divided by that response, so the samples at the comparator
+   are the sequence itself, uncorrelated from cycle to cycle. The sequence is antiperiodic in half
+   a window, so every measurement window holds each noise value with its negative.
+
+The offset is converted from the first window's count C over N decisions as
+sigma Phi^-1((1 + C/N) / 2) (`maziq/measure.py`). Each run prints the injected rms at the
+comparator input beside the estimate and fails when they differ by more than 10 %.
+
+The 20 mV pre-offset is added to the delvto of the input device on inp (startup, preoffset) and,
+in the drift bench, to each input device in turn.
