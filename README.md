@@ -27,32 +27,34 @@ the comparator's offset in calibration windows that alternate with 200-cycle mea
 
 ## 2. Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet) and names the
-`signoff sim` run that made it. The transient benches inject the comparator's own .noise estimate
-at the sense input, as described in section 5.
+Every figure below comes from the schematic netlists (no layout is drawn yet). All of them were
+printed by one run of `.ci/run` (`signoff run signoff/maziq.toml`, which ended SIGNOFF OPEN), and
+`signoff sim signoff/maziq.toml BENCH --corner C` reprints any one of them. The transient benches
+inject the comparator's own .noise estimate at the sense input, as described in section 5.
 
-| Figure | tt | ss_cold | ff_hot | Limit | Run |
-|--------|----|---------|--------|-------|-----|
-| whole.count_split | 256 | 256 | 246 | >= 100 | `signoff sim signoff/maziq.toml whole --corner C` |
-| whole.sign_errors | 0 | 0 | 0 | <= 0 | same |
-| whole.disabled_change | 0 | 0 | 0 | <= 0 | same |
-| whole.power_uw | 74.9 | (57.8) | (114.2) | <= 110 at tt | same |
-| startup.settle_cycles | 139 (132 to 152) | 288 (216 to 348) | 122 (118 to 129) | <= 256 | `signoff sim signoff/maziq.toml startup --corner C` |
-| startup.offset_uv | 39 (10 to 45) | 16 (64 to 230) | 34 (5 to 85) | <= 300 | same |
-| startup.preset_level_v | 0.948 | 0.798 | 1.167 | | same |
-| preoffset.pre_offset_mv | 20.10 | 20.19 | 20.05 | >= 20 | `signoff sim signoff/maziq.toml preoffset --corner C` |
-| drift.drift_uv | | | 0.51 | <= 50 at ff_hot | `signoff sim signoff/maziq.toml drift --corner ff_hot` |
-| noise.vn_in_uv | 349 | 312 | 449 | <= 500 | `signoff sim signoff/maziq.toml noise --corner C` |
-| comp.a_cal | 0.33 | 0.32 | 0.34 | >= 0.2 | `signoff sim signoff/maziq.toml comp --corner C` |
-| comp.decision_ns | 3.55 | 3.14 | 4.15 | <= 4 | same |
-| comp.precharge_v | 1.40 | 1.02 | 1.76 | >= 0.4 | same |
-| comp.dec_holds | 1 | 1 | 1 | >= 1 | same |
-| Sequencer window test | 800 checks, 0 failed | | | | `make test-rtl` (RTL) |
+| Figure | tt | ss_cold | ff_hot | Limit |
+|--------|----|---------|--------|-------|
+| whole.count_split | 256 | 256 | 246 | >= 100 |
+| whole.sign_errors | 0 | 0 | 0 | <= 0 |
+| whole.disabled_change | 0 | 0 | 0 | <= 0 |
+| whole.power_uw | 74.9 | (57.8) | (114.2) | <= 110 at tt |
+| startup.settle_cycles | 139 (132 to 152) | 288 (216 to 348) | 122 (118 to 129) | <= 256 |
+| startup.offset_uv | 39 (16 to 99) | 16 (64 to 230) | 34 (5 to 85) | <= 300 |
+| startup.preset_level_v | 0.948 | 0.798 | 1.167 | |
+| preoffset.pre_offset_mv | 20.10 | 20.19 | 20.05 | >= 20 |
+| drift.drift_uv | | | 0.51 | <= 50 at ff_hot |
+| noise.vn_in_uv | 349 | 312 | 449 | <= 500 |
+| comp.a_cal | 0.33 | 0.32 | 0.34 | >= 0.2 |
+| comp.decision_ns | 3.55 | 3.14 | 4.15 | <= 4 |
+| comp.precharge_v | 1.40 | 1.02 | 1.76 | >= 0.4 |
+| comp.dec_holds | 1 | 1 | 1 | >= 1 |
 
 The startup figures give the nominal run and, in parentheses, the range over four mismatch
 samples. The power row holds at tt alone, so the other corners are printed for information. Two
 rows are unmet, settle at ss_cold and the decision time at ff_hot, and both stand with their
-reasons in `signoff/pending`, which CI prints with every other open row.
+reasons in `signoff/pending`, which CI prints with every other open row. The sequencer's window
+test (`make test-rtl`, RTL) passes its 800 checks. In that CI run the whole bench took 23 minutes
+a corner and the startup bench 8 to 15 minutes a sample on 8 cores.
 
 ## 3. Tools
 
