@@ -214,7 +214,7 @@ def check_shift(figures):
 
 def startup(run):
     sigma, stop = prepare(run, "startup")
-    log = run.simulate("startup", run.render("benches/startup.sp", TSTOP=f"{stop:.4e}", SHIFT_DEVICE="xmi1", SEQUENCER=run.sequencer("maziq_bench_startup.vvp")))
+    log = run.simulate("startup", run.render(BENCHES["startup"]["deck"], TSTOP=f"{stop:.4e}", SHIFT_DEVICE="xmi1", SEQUENCER=run.sequencer("maziq_bench_startup.vvp")))
     figures = read_figures(log)
     check_shift(figures)
     table = run.table("startup.dat")
@@ -234,16 +234,18 @@ def startup(run):
     end = one_crossing(table, "v(counting)", half, rising=False)
     noise_figures(table, sigma, start, end)
 
+    # a count at either end only bounds the offset from below, which a
+    # maximum can't judge, so such a run prints no offset and fails
     offset, bounded = offset_from_count(count, cycles, sigma)
     if bounded:
-        print("note: every decision of the window agreed, so the offset is a bound")
+        raise MeasurementError(f"every decision of the window agreed, so the offset is only known to exceed {abs(offset) * 1e6:.0f} uV")
     print_figure("offset_signed_uv", offset * 1e6)
     print_figure("offset_uv", abs(offset) * 1e6)
 
 
 def drift_side(run, side, stop, image):
     name = f"drift_{side}"
-    log = run.simulate(name, run.render("benches/drift.sp", TSTOP=f"{stop:.4e}", SHIFT_DEVICE=side, RUN=name, SEQUENCER=image))
+    log = run.simulate(name, run.render(BENCHES["drift"]["deck"], TSTOP=f"{stop:.4e}", SHIFT_DEVICE=side, RUN=name, SEQUENCER=image))
     figures = read_figures(log)
     check_shift(figures)
     table = run.table(f"{name}.dat")
@@ -277,7 +279,7 @@ def drift(run):
 
 def whole(run):
     sigma, stop = prepare(run, "whole")
-    log = run.simulate("whole", run.render("benches/whole.sp", TSTOP=f"{stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
+    log = run.simulate("whole", run.render(BENCHES["whole"]["deck"], TSTOP=f"{stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
     figures = read_figures(log)
     table = run.table("whole.dat")
     half = run.vdd / 2

@@ -86,7 +86,8 @@ in d_cosim (Icarus, `tb/maziq_bench_top.sv` in one of three tester modes) and ar
    a window, so every measurement window holds each noise value with its negative.
 
 The offset is converted from the first window's count C over N decisions as
-sigma Phi^-1((1 + C/N) / 2) (`maziq/measure.py`). Each run prints the injected rms at the
+sigma Phi^-1((1 + C/N) / 2) (`maziq/measure.py`). A window whose decisions all agree only bounds
+the offset from below, so such a run prints no offset and fails. Each run prints the injected rms at the
 comparator input beside the estimate and fails when they differ by more than 10 %.
 
 The 20 mV pre-offset is added to the delvto of the input device on inp (startup, preoffset) and,
