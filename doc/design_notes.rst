@@ -160,3 +160,17 @@ trial that widened the source and gear switches three times and the gear capacit
 raised the charge that every pump event injects into both reservoirs, which pulls their common
 mode down. It was not kept. Its startup runs were lost to the path fault of 5.4, so the settling
 it gives is not known.
+
+5.5 Comparisons in the comparator bench
+---------------------------------------
+
+The comparator bench printed no figure under sign-off, because ngspice read the ``<`` of
+``zero_max < 0.2*vdd`` in a control line as input redirection and dropped the line. The bench now
+compares with ``lt`` and ``gt`` and prints each figure as soon as it is measured.
+
+5.6 Power integral
+------------------
+
+The first whole runs through ``benches/transient.py`` stopped at the power figure, because
+``numpy.trapz`` is gone from the NumPy that ``requirements.txt`` installs. The trapezoidal sum is
+now written out.
