@@ -6,7 +6,7 @@ PYTHON  ?= build/venv/bin/python
 IVERILOG = iverilog -g2012
 VVP      = build/vvp
 
-.PHONY: all sim test test-python test-rtl whole signoff clean
+.PHONY: all sim layout test test-python test-rtl whole signoff clean
 
 all: sim
 
@@ -32,6 +32,14 @@ $(VVP)/seq_window_tb.vvp: rtl/maziq_seq.sv tb/seq_window_tb.sv
 	$(IVERILOG) -o $@ $^
 
 # ==============================================================================
+# Drawn cells, with the Python that has the klayout module
+# ==============================================================================
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+
+layout:
+	$(KLAYOUT_PYTHON) layout/maziq_layout.py build/layout
+
+# ==============================================================================
 # Tests
 # ==============================================================================
 build/venv/bin/python: requirements.txt
@@ -45,8 +53,19 @@ test-rtl: $(VVP)/seq_window_tb.vvp
 	vvp -n $< | tee build/seq_window_tb.log
 	grep -q "^[0-9]* passed, 0 failed" build/seq_window_tb.log
 
-test: sim test-python test-rtl
-	signoff run signoff/maziq.toml
+# Every configuration in signoff/, the drawn blocks first. Each verdict is
+# kept in build/signoff.NAME.log, and any run that does not end PASS or OPEN
+# fails the target after the others have run.
+CONFIGS = $(filter-out signoff/corners.toml signoff/%.limits.toml,$(wildcard signoff/*.toml))
+
+test: sim layout test-python test-rtl
+	@status=0; \
+	for config in $(filter-out signoff/maziq.toml,$(CONFIGS)) signoff/maziq.toml; do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > build/signoff.$$name.log 2>&1 || status=1; \
+	    cat build/signoff.$$name.log; \
+	done; \
+	exit $$status
 
 # ==============================================================================
 # Main job: the whole circuit at typical

@@ -4,8 +4,9 @@ input path bench: sampled response of sense element and filters to one noise ste
 * ------------------------------------------------------------------------------
 
 * Run by benches/transient.py, which fills in the $ names. The controls sit
-* at their measurement levels, the comparator is left out because its gates
-* add a few fF to the 1 pF input capacitors.
+* at their measurement levels. The comparator loads the inputs with its gate
+* and Miller capacitance, which moves the response near the Nyquist rate, where
+* the shaped source is largest, so it is in place with its clock held low.
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $SIGNOFF_DIR/pulse.inc
@@ -24,6 +25,8 @@ bdomain vddd    0    i = v(nz) / 10
 vtest   test_en 0 {vdd}
 vcal    cal     0 0
 vcaln   cal_n   0 {vdd}
+vclk    clk_c   0 0
+iref    vdd     iref 5u
 
 * ==============================================================================
 * Sense element and filters
@@ -32,6 +35,13 @@ xsense  vdd vddd sp sn test_en              maziq_sense
 xxmit   sp sn inp inn cal cal_n vdd 0       maziq_xmit
 cw_inp  inp 0 3f
 cw_inn  inn 0 3f
+
+* ==============================================================================
+* Comparator load
+* ==============================================================================
+xbias   iref test_en vbn vbc vpre vdd 0     maziq_bias
+xcomp   inp inn vpre vpre clk_c vbn vbc dec vdd 0 maziq_comp
+cdec    dec 0 5f
 
 .control
 set num_threads=1

@@ -1,8 +1,11 @@
-preoffset bench: MAZIQ core with a 20 mV shift on the comparator's inp device, slow drop ramp
+preoffset bench: MAZIQ core with the threshold shift on the comparator's inp side, slow drop ramp
 * ------------------------------------------------------------------------------
 * preoffset.sp : comparator offset at the start of calibration
 * ------------------------------------------------------------------------------
 
+* Run by benches/transient.py, which fills in the $ names.
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
 .include $ROOT/spice/maziq_core.spice
 
 * ==============================================================================
@@ -16,12 +19,12 @@ iref   vdd     iref 5u
 * ==============================================================================
 * Sensed domain
 * ==============================================================================
-* The domain draws 1 mA (10 mV) for four cycles and ramps to 19 mV in 40
-* cycles. The ramp then slows to 20 uV a cycle up to 21 mV, where the flip is
-* expected, so the reading resolves the small native offset, and finishes at
+* The domain draws 1 mA (10 mV) for four cycles and ramps to 20 mV in 40
+* cycles. The ramp then slows to 20 uV a cycle up to 22.5 mV, across the 21 mV
+* shift, so the reading resolves the small native offset, and finishes at
 * 32 mV in 50 cycles.
 cdomain vddd 0 100p
-idomain vddd 0 pwl(0 1m 100n 1m 1.1u 1.9m 3.6u 2.1m 4.85u 3.2m)
+idomain vddd 0 pwl(0 1m 100n 1m 1.1u 2m 4.225u 2.25m 5.475u 3.2m)
 
 * ==============================================================================
 * Clock
@@ -41,17 +44,7 @@ vdn      dn_r      0 0
 vcomp_en comp_en_r 0 {vdd}
 vpre     pre_r     0 {vdd}
 
-.subckt seqbuf in out vddl vss
-xp1 mid in  vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn1 mid in  vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
-xp2 out mid vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn2 out mid vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
-.ends seqbuf
-
-.subckt seqinv in out vddl vss
-xp1 out in vddl vddl sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
-xn1 out in vss  vss  sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.9 ps=1.9
-.ends seqinv
+.include $ROOT/benches/drivers.inc
 
 xbte   test_en_r test_en vddl 0 seqbuf
 xbcal  cal_r     cal     vddl 0 seqbuf
@@ -72,19 +65,15 @@ cdec   dec 0 5f
 set num_threads=1
 save v(dec) v(xcore.inp) v(xcore.inn)
 
-* threshold shift on xmi1
-* delvto already holds the corner shift and any mismatch draw, so the 20 mV
-* is added to it rather than written over it.
-let delvto_base = @m.xcore.xcomp.xmi1.msky130_fd_pr__nfet_01v8[delvto]
-alter @m.xcore.xcomp.xmi1.msky130_fd_pr__nfet_01v8[delvto] = $&delvto_base + 0.02
-let delvto_shifted = @m.xcore.xcomp.xmi1.msky130_fd_pr__nfet_01v8[delvto]
-echo "xmi1 delvto $&delvto_base V, shifted to $&delvto_shifted V"
+* threshold shift on every finger of the inp side, added to its corner and
+* mismatch shift
+$SHIFT
 
 * dec is read against 0.8 V, under half of the lowest supply
 let dec_threshold = 0.8
 let period = 25n
 let ramp_start = 100n
-tran 0.1n 4.85u 0 0.5n
+tran 0.1n 5.475u 0 0.5n
 
 * first high decision
 * dec is high when inp is above inn, and the shift on xmi1 holds it low until

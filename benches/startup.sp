@@ -17,21 +17,17 @@ aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d ne
 
 .control
 set num_threads=1
-save v(clk) v(pre) v(done) v(counting) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+save v(clk) v(pre) v(gear) v(done) v(counting) v(finished) v(dec) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
 
-* pre-offset, added to the device's own corner and mismatch shift
-let shift = @m.xcore.xcomp.$SHIFT_DEVICE.msky130_fd_pr__nfet_01v8[delvto]
-alter @m.xcore.xcomp.$SHIFT_DEVICE.msky130_fd_pr__nfet_01v8[delvto] = $&shift + 0.02
-let shifted = @m.xcore.xcomp.$SHIFT_DEVICE.msky130_fd_pr__nfet_01v8[delvto]
-echo "delvto_before = $&shift"
-echo "delvto_after = $&shifted"
+* pre-offset, added to each input finger's own corner and mismatch shift
+$SHIFT
 
 stop when v(finished) gt 0.9
 tran 0.1n $TSTOP 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata $SIGNOFF_DIR/startup.dat v(clk) v(pre) v(done) v(counting) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+wrdata $SIGNOFF_DIR/startup.dat v(clk) v(pre) v(gear) v(done) v(counting) v(finished) v(dec) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
 .endc
 
 .end

@@ -3,6 +3,7 @@
 # transient.py : core transient benches with injected comparator noise
 # ------------------------------------------------------------------------------
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -12,32 +13,60 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from maziq.injection import paired_sequence, pwl_points, pwl_source, shape
-from maziq.measure import MeasurementError, offset_from_count, read_figures, require, whole_count
+from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, require, whole_count
 
 # ==============================================================================
 # Timing of the benches
 # ==============================================================================
 PERIOD        = 25e-9
 SAMPLE_LEAD   = 0.5e-9     # inputs are read just ahead of each clock rise
-STEP_DELAY    = 5e-9       # noise steps after the decision of its cycle
+DECISION_READ = 20e-9      # dec is read after the fall, before the next rise
 EDGE          = 0.1e-9
 PULSE_CYCLE   = 4
 PULSE_HEIGHT  = 1e-3
 RESPONSE_TAPS = 48
-PRE_OFFSET    = 0.02
+HALF_PERIOD   = 32
+PRE_OFFSET    = 0.021      # threshold shift; the measured pre-offset must stay at least 20 mV
 INJECTION_TOLERANCE = 0.1
+
+# The noise steps on each clock rise, just after the sampling instant, so
+# that a step has a whole cycle to pass the input filters before its first
+# sample. Stepped after the decision instead, the sampled response nearly
+# vanished at half the clock rate, and the source grew large enough for the
+# pass gate on sn to rectify it. The step shares the clock's breakpoints.
+STEP_DELAY    = PERIOD
+FIRST_SAMPLE  = 2          # cycles from a step to its first sample
 
 # cycles to the end of each tester, with the margin that the stop condition cuts
 BENCHES = {
-    "startup": {"deck": "benches/startup.sp", "cycles": 1400, "half_period": 100},
-    "drift":   {"deck": "benches/drift.sp",   "cycles": 1400, "half_period": 100},
-    "whole":   {"deck": "benches/whole.sp",   "cycles": 1500, "half_period": 64},
+    "startup": {"deck": "benches/startup.sp", "cycles": 1300},
+    "drift":   {"deck": "benches/drift.sp",   "cycles": 1400},
+    "whole":   {"deck": "benches/whole.sp",   "cycles": 1500},
 }
+COMMANDS = ["preoffset", "modeshift", *BENCHES]
 
 
 # ==============================================================================
 # Running ngspice
 # ==============================================================================
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
+REVERSAL_LIMIT = 100e-12   # the sequencer model's own output delay
+
+
+def shim_reversal(line):
+    """Size of a time reversal that the Icarus shim reported and survived.
+
+    When ngspice rejects a step after the Verilog side has advanced, the shim
+    holds the Verilog side until the analog time catches up, and reports it
+    as an error although the run goes on. A reversal shorter than the
+    sequencer's output delay is returned as its size; anything else is a
+    real error.
+    """
+    match = REVERSAL.match(line.strip())
+    if not match:
+        return None
+    size = float(match.group(1)) - float(match.group(2))
+    return size if 0 < size < REVERSAL_LIMIT else None
 class Run:
     def __init__(self):
         self.root = os.getcwd()
@@ -85,7 +114,10 @@ class Run:
             result = subprocess.run(["ngspice", "-b", deck], cwd=self.folder, stdout=handle, stderr=subprocess.STDOUT)
         with open(log, errors="replace") as handle:
             output = handle.read()
-        errors = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal"))]
+        errors = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) and not shim_reversal(line)]
+        reversals = [shim_reversal(line) for line in output.splitlines() if shim_reversal(line)]
+        if reversals:
+            print(f"note: {name}: the Icarus shim caught up {len(reversals)} times after a rejected analog step, by {max(reversals) * 1e12:.0f} ps at most")
         errors += [line for line in output.splitlines() if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
         if result.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit code {result.returncode}"
@@ -126,26 +158,37 @@ def input_response(run):
     start = PULSE_CYCLE * PERIOD + STEP_DELAY
     points = [(0.0, 0.0), (start, 0.0), (start + EDGE, PULSE_HEIGHT), (start + PERIOD, PULSE_HEIGHT), (start + PERIOD + EDGE, 0.0)]
     run.write("pulse.inc", pwl_source("vnz", "nz", points))
-    stop = (PULSE_CYCLE + RESPONSE_TAPS + 2) * PERIOD
+    stop = (PULSE_CYCLE + FIRST_SAMPLE + RESPONSE_TAPS + 1) * PERIOD
     run.simulate("input_path", run.render("benches/input_path.sp", TSTOP=f"{stop:.4e}"))
 
     table = run.table("input_path.dat")
     difference = table["v(inp)"] - table["v(inn)"]
     before = np.interp(PULSE_CYCLE * PERIOD - SAMPLE_LEAD, table["time"], difference)
-    instants = sample_instants(PULSE_CYCLE + 1, PULSE_CYCLE + RESPONSE_TAPS)
+    first = PULSE_CYCLE + FIRST_SAMPLE
+    instants = sample_instants(first, first + RESPONSE_TAPS - 1)
     return list((np.interp(instants, table["time"], difference) - before) / PULSE_HEIGHT)
 
 
-def injection(run, bench, sigma, response):
-    """Noise source for the whole run, periodic in two half periods."""
-    cycles = BENCHES[bench]["cycles"]
-    half_period = BENCHES[bench]["half_period"]
-    period = [sigma * value for value in paired_sequence(run.seed + 1, half_period, 2 * half_period)]
-    steps = shape(period, response)
-    source = [steps[index % len(steps)] for index in range(cycles)]
-    run.write("injection.inc", pwl_source("vnz", "nz", pwl_points(source, PERIOD, STEP_DELAY, EDGE)))
-    print_figure("source_rms_mv", float(np.std(steps)) * 1e3)
-    return cycles * PERIOD
+class Injection:
+    """Noise source for the whole run, periodic in two half periods.
+
+    Any 2 * HALF_PERIOD consecutive samples at the comparator hold each noise
+    value with its negative, wherever the window starts.
+    """
+
+    def __init__(self, run, bench, sigma, response):
+        self.sigma = sigma
+        self.target = np.array([sigma * value for value in paired_sequence(run.seed + 1, HALF_PERIOD, 2 * HALF_PERIOD)])
+        steps = shape(list(self.target), response)
+        cycles = BENCHES[bench]["cycles"]
+        source = [steps[index % len(steps)] for index in range(cycles)]
+        run.write("injection.inc", pwl_source("vnz", "nz", pwl_points(source, PERIOD, STEP_DELAY, EDGE)))
+        print_figure("source_rms_mv", float(np.std(steps)) * 1e3)
+        self.stop = cycles * PERIOD
+
+    def intended(self, cycles):
+        """Noise meant for the samples ahead of the given clock rises."""
+        return self.target[(np.asarray(cycles) - FIRST_SAMPLE) % len(self.target)]
 
 
 # ==============================================================================
@@ -171,28 +214,44 @@ def one_crossing(table, name, level, rising, which=0):
     return found[which]
 
 
-def window_inputs(table, start, stop):
-    """Comparator input difference just ahead of every clock rise in a window."""
+def window_cycles(start, stop):
+    """Clock rises inside a window."""
     first = int(np.ceil((start + SAMPLE_LEAD) / PERIOD))
     last = int(np.floor(stop / PERIOD))
-    instants = sample_instants(first, last)
-    instants = instants[instants > start]
-    return np.interp(instants, table["time"], table["v(xcore.inp)"] - table["v(xcore.inn)"])
+    cycles = np.arange(first, last + 1)
+    return cycles[sample_instants(first, last) > start]
+
+
+def window_inputs(table, cycles, prefix="xcore."):
+    """Comparator input difference just ahead of each clock rise."""
+    return np.interp(sample_instants(cycles[0], cycles[-1]), table["time"], table[f"v({prefix}inp)"] - table[f"v({prefix}inn)"])
+
+
+def window_decisions(table, cycles, vdd):
+    """Decision taken at each clock rise, read before the next."""
+    return np.interp(cycles * PERIOD + DECISION_READ, table["time"], table["v(dec)"]) > vdd / 2
 
 
 def print_figure(name, value, form="{:.4g}"):
     print(f"{name} = {form.format(value)}")
 
 
-def noise_figures(table, sigma, start, stop):
-    inputs = window_inputs(table, start, stop)
+def noise_figures(table, injection, start, stop):
+    """Injected noise at the comparator over a window, against what was meant."""
+    cycles = window_cycles(start, stop)
+    inputs = window_inputs(table, cycles)
+    sigma = injection.sigma
     injected = float(np.std(inputs))
+    error = inputs - np.mean(inputs) - injection.intended(cycles)
     print_figure("noise_rms_uv", sigma * 1e6)
     print_figure("injected_rms_uv", injected * 1e6)
     if abs(injected / sigma - 1) > INJECTION_TOLERANCE:
         raise MeasurementError(f"the injected noise is {injected * 1e6:.1f} uV rms against {sigma * 1e6:.1f} uV")
     print_figure("input_mean_uv", np.mean(inputs) * 1e6)
+    print_figure("injection_error_rms_uv", np.std(error) * 1e6)
+    print_figure("input_lag_one", np.corrcoef(inputs[:-1], inputs[1:])[0, 1], "{:.3f}")
     print_figure("window_samples", len(inputs), "{:d}")
+    return cycles, inputs
 
 
 # ==============================================================================
@@ -202,23 +261,104 @@ def prepare(run, bench):
     sigma = noise_estimate(run)
     response = input_response(run)
     print("input_response = " + " ".join(f"{value:.4f}" for value in response[:6]))
-    stop = injection(run, bench, sigma, response)
-    return sigma, stop
+    return Injection(run, bench, sigma, response)
+
+
+# ==============================================================================
+# Pre-offset
+# ==============================================================================
+def input_fingers(netlist, side):
+    """Input devices of one side of the comparator, found by their nets.
+
+    Extraction renumbers devices and splits the pair into fingers, so every
+    nfet with its gate on the side's input and its drain on the side's
+    preamplifier output is taken. Magic may write drain and source in either
+    order.
+    """
+    gate, drain = {"inp": ("inp", "an"), "inn": ("inn", "ap")}[side]
+    fingers = []
+    inside = False
+    with open(netlist) as handle:
+        lines = handle.read().replace("\n+", " ").splitlines()
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1].lower() == "maziq_comp"
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and words[0][0].lower() == "x" and len(words) > 5:
+            ends = (words[1].lower(), words[3].lower())
+            if words[5].lower() == "sky130_fd_pr__nfet_01v8" and words[2].lower() == gate and drain in ends:
+                fingers.append(words[0].lower())
+    if not fingers:
+        raise MeasurementError(f"no input device with its gate on {gate} and drain on {drain} in {netlist}")
+    return fingers
+
+
+def shift_lines(run, side, instance="xcore.xcomp"):
+    """Control lines that add the pre-offset to every finger of one side."""
+    lines = []
+    for index, finger in enumerate(input_fingers(run.tokens["$SIGNOFF_NETLIST"], side)):
+        parameter = f"@m.{instance}.{finger}.msky130_fd_pr__nfet_01v8[delvto]"
+        lines += [
+            f"let before_{index} = {parameter}",
+            f"alter {parameter} = $&before_{index} + {PRE_OFFSET}",
+            f"let after_{index} = {parameter}",
+            f'echo "delvto_before_{index} = $&before_{index}"',
+            f'echo "delvto_after_{index} = $&after_{index}"',
+        ]
+    return "\n".join(lines)
 
 
 def check_shift(figures):
-    shift = require(figures, "delvto_after") - require(figures, "delvto_before")
-    if abs(shift - PRE_OFFSET) > 1e-6:
-        raise MeasurementError(f"the pre-offset shift is {shift * 1e3:.3f} mV, not {PRE_OFFSET * 1e3:.0f} mV")
+    fingers = sorted(name[len("delvto_before_"):] for name in figures if name.startswith("delvto_before_"))
+    if not fingers:
+        raise MeasurementError("the run printed no pre-offset shift")
+    for finger in fingers:
+        shift = require(figures, f"delvto_after_{finger}") - require(figures, f"delvto_before_{finger}")
+        if abs(shift - PRE_OFFSET) > 1e-6:
+            raise MeasurementError(f"the pre-offset shift of finger {finger} is {shift * 1e3:.3f} mV, not {PRE_OFFSET * 1e3:.0f} mV")
+    print_figure("shifted_fingers", len(fingers), "{:d}")
+
+
+# ==============================================================================
+# Benches
+# ==============================================================================
+def preoffset(run):
+    log = run.simulate("preoffset", run.render("benches/preoffset.sp", SHIFT=shift_lines(run, "inp")))
+    figures = read_figures(log)
+    check_shift(figures)
+    print_figure("pre_offset_mv", require(figures, "pre_offset_mv"))
+
+
+def modeshift(run):
+    log = run.simulate("modeshift", run.render("benches/modeshift.sp", SHIFT=shift_lines(run, "inp", instance="xcomp")))
+    figures = read_figures(log)
+    check_shift(figures)
+    print_figure("correction_mv", require(figures, "correction_mv"))
+    table = run.table("modeshift.dat")
+    release = one_crossing(table, "v(cal)", run.vdd / 2, rising=False)
+    clamped = window_inputs(table, np.arange(12, int(release / PERIOD)), prefix="")
+    connected_cycles = np.arange(int(release / PERIOD) + 2, int(table["time"][-1] / PERIOD))
+    connected = window_inputs(table, connected_cycles, prefix="")
+    shift = np.mean(connected) - np.mean(clamped)
+    print_figure("clamped_mean_uv", np.mean(clamped) * 1e6)
+    print_figure("connected_mean_uv", np.mean(connected) * 1e6)
+    print_figure("connected_ones", np.mean(window_decisions(table, connected_cycles, run.vdd)), "{:.3f}")
+    print_figure("mode_shift_signed_uv", shift * 1e6)
+    print_figure("mode_shift_uv", abs(shift) * 1e6)
 
 
 def startup(run):
-    sigma, stop = prepare(run, "startup")
-    log = run.simulate("startup", run.render(BENCHES["startup"]["deck"], TSTOP=f"{stop:.4e}", SHIFT_DEVICE="xmi1", SEQUENCER=run.sequencer("maziq_bench_startup.vvp")))
+    injection = prepare(run, "startup")
+    log = run.simulate("startup", run.render(BENCHES["startup"]["deck"], TSTOP=f"{injection.stop:.4e}", SHIFT=shift_lines(run, "inp"), SEQUENCER=run.sequencer("maziq_bench_startup.vvp")))
     figures = read_figures(log)
     check_shift(figures)
     table = run.table("startup.dat")
     half = run.vdd / 2
+    held = table["v(xcore.vcp)"] - table["v(xcore.vcn)"]
 
     release = one_crossing(table, "v(pre)", half, rising=False)
     level = (np.interp(release, table["time"], table["v(xcore.vcp)"]) + np.interp(release, table["time"], table["v(xcore.vcn)"])) / 2
@@ -226,26 +366,54 @@ def startup(run):
 
     print_figure("coarse_cycles", whole_count(figures, "coarse_cycles"), "{:d}")
     print_figure("settle_cycles", whole_count(figures, "settle_cycles"), "{:d}")
-    count = whole_count(figures, "first_window_count")
-    cycles = whole_count(figures, "first_window_cycles")
-    print_figure("first_window_count", count, "{:d}")
 
+    # coarse step in situ: the correction gained up to the first reversal
+    coarse_end = one_crossing(table, "v(gear)", half, rising=False)
+    coarse = window_cycles(release, coarse_end)
+    decisions = window_decisions(table, coarse, run.vdd)
+    reversals = np.flatnonzero(decisions[1:] != decisions[:-1])
+    if len(reversals) == 0:
+        raise MeasurementError("the coarse gear ended without a reversal")
+    events = int(reversals[0]) + 1
+    gained = np.interp(coarse[events] * PERIOD, table["time"], held) - np.interp(coarse[0] * PERIOD, table["time"], held)
+    print_figure("coarse_events", events, "{:d}")
+    print_figure("coarse_step_held_uv", abs(gained) / events * 1e6)
+    print_figure("coarse_step_input_uv", PRE_OFFSET / events * 1e6)
+    done = one_crossing(table, "v(done)", half, rising=True)
+    print_figure("held_correction_mv", np.interp(done, table["time"], held) * 1e3)
+
+    # offset as a decision threshold
+    # The sampled inputs carry the path's own shift at zero drop (the latch
+    # kick left at the sampling instant) as well as the noise, so the
+    # comparator's threshold on them is printed apart. The offset of the
+    # sensor is the threshold on the noise values that the source puts on the
+    # sense drop, whose window mean is zero.
     start = one_crossing(table, "v(counting)", half, rising=True)
     end = one_crossing(table, "v(counting)", half, rising=False)
-    noise_figures(table, sigma, start, end)
+    cycles, inputs = noise_figures(table, injection, start, end)
+    decisions = window_decisions(table, cycles, run.vdd)
+    count = whole_count(figures, "first_window_count")
+    if count != int(np.sum(np.where(decisions, 1, -1))) or len(cycles) != whole_count(figures, "first_window_cycles"):
+        raise MeasurementError(f"the tester counted {count} where the waveform gives {int(np.sum(np.where(decisions, 1, -1)))} over {len(cycles)} cycles")
+    print_figure("first_window_count", count, "{:d}")
+    comparator, _ = decision_threshold(inputs, decisions)
+    print_figure("comparator_threshold_uv", comparator * 1e6)
+    threshold, wrong = decision_threshold(injection.intended(cycles), decisions)
+    print_figure("wrong_side_decisions", wrong, "{:d}")
 
-    # a count at either end only bounds the offset from below, which a
-    # maximum can't judge, so such a run prints no offset and fails
-    offset, bounded = offset_from_count(count, cycles, sigma)
+    # the count gives the same offset through the noise estimate
+    offset, bounded = offset_from_count(count, len(cycles), injection.sigma)
     if bounded:
-        raise MeasurementError(f"every decision of the window agreed, so the offset is only known to exceed {abs(offset) * 1e6:.0f} uV")
-    print_figure("offset_signed_uv", offset * 1e6)
-    print_figure("offset_uv", abs(offset) * 1e6)
+        print(f"note: every decision of the window agreed, so the count bounds the offset beyond {abs(offset) * 1e6:.0f} uV")
+    else:
+        print_figure("offset_count_uv", offset * 1e6)
+    print_figure("offset_signed_uv", -threshold * 1e6)
+    print_figure("offset_uv", abs(threshold) * 1e6)
 
 
-def drift_side(run, side, stop, image):
+def drift_side(run, side, injection, image):
     name = f"drift_{side}"
-    log = run.simulate(name, run.render(BENCHES["drift"]["deck"], TSTOP=f"{stop:.4e}", SHIFT_DEVICE=side, RUN=name, SEQUENCER=image))
+    log = run.simulate(name, run.render(BENCHES["drift"]["deck"], TSTOP=f"{injection.stop:.4e}", SHIFT=shift_lines(run, side), RUN=name, SEQUENCER=image))
     figures = read_figures(log)
     check_shift(figures)
     table = run.table(f"{name}.dat")
@@ -257,20 +425,20 @@ def drift_side(run, side, stop, image):
 
 
 def drift(run):
-    _, stop = prepare(run, "drift")
+    injection = prepare(run, "drift")
     image = run.sequencer("maziq_bench_drift.vvp")
     with ThreadPoolExecutor(max_workers=2) as pool:
-        sides = list(pool.map(lambda side: drift_side(run, side, stop, image), ["xmi1", "xmi2"]))
+        sides = list(pool.map(lambda side: drift_side(run, side, injection, image), ["inp", "inn"]))
 
-    # the two locks hold corrections of opposite sign for the same 20 mV
+    # the two locks hold corrections of opposite sign for the same shift
     (held_one, end_one, cycles_one), (held_two, end_two, cycles_two) = sides
     spread = abs(held_one - held_two)
     if spread < 1e-3:
         raise MeasurementError(f"the two locks hold nearly the same correction ({spread * 1e3:.3f} mV)")
     gain = 2 * PRE_OFFSET / spread
     change = max(abs(end_one - held_one), abs(end_two - held_two))
-    print_figure("held_xmi1_mv", held_one * 1e3)
-    print_figure("held_xmi2_mv", held_two * 1e3)
+    print_figure("held_inp_mv", held_one * 1e3)
+    print_figure("held_inn_mv", held_two * 1e3)
     print_figure("hold_cycles", round(min(cycles_one, cycles_two)), "{:d}")
     print_figure("a_cal", gain)
     print_figure("held_change_uv", change * 1e6)
@@ -278,19 +446,20 @@ def drift(run):
 
 
 def whole(run):
-    sigma, stop = prepare(run, "whole")
-    log = run.simulate("whole", run.render(BENCHES["whole"]["deck"], TSTOP=f"{stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
+    injection = prepare(run, "whole")
+    log = run.simulate("whole", run.render(BENCHES["whole"]["deck"], TSTOP=f"{injection.stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
     figures = read_figures(log)
     table = run.table("whole.dat")
     half = run.vdd / 2
 
-    for name in ["coarse_cycles", "settle_cycles", "count_pos", "count_neg", "count_split", "scan_after_pos", "scan_after_neg", "sign_errors", "disabled_change"]:
+    for name in ["coarse_cycles", "settle_cycles", "count_pos", "count_neg", "count_split", "scan_after_pos", "sign_errors", "disabled_change"]:
         print_figure(name, whole_count(figures, name), "{:d}")
 
     start = one_crossing(table, "v(counting)", half, rising=True)
     end = one_crossing(table, "v(counting)", half, rising=False)
-    noise_figures(table, sigma, start, end)
+    noise_figures(table, injection, start, end)
 
+    # one measurement window and one calibration window
     start = one_crossing(table, "v(meter)", half, rising=True)
     end = one_crossing(table, "v(meter)", half, rising=False)
     inside = (table["time"] >= start) & (table["time"] <= end)
@@ -301,11 +470,11 @@ def whole(run):
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
-        print(f"usage: transient.py {{{'|'.join(BENCHES)}}}", file=sys.stderr)
+    if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:
+        print(f"usage: transient.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
         return 2
     run = Run()
-    {"startup": startup, "drift": drift, "whole": whole}[sys.argv[1]](run)
+    {"preoffset": preoffset, "modeshift": modeshift, "startup": startup, "drift": drift, "whole": whole}[sys.argv[1]](run)
     return 0
 
 

@@ -9,6 +9,11 @@ whole bench: MAZIQ core and sequencer from reset, +1 mV and -1 mV counts
 .include $ROOT/spice/maziq_core.spice
 .include $SIGNOFF_DIR/injection.inc
 
+* Device bypass skips the evaluation of a device whose terminals barely
+* moved. The counts at +/-1 mV do not need the microvolt decisions that the
+* startup bench does, so this bench takes the speed.
+.options bypass=1
+
 * 100 uA into the domain gives +1 mV across the 10 ohm element
 .param idomain = 100u
 .include $ROOT/benches/fixture.inc

@@ -75,6 +75,9 @@ CINNTR  inn_tr  0  20f
 * Analyses and figures
 * ------------------------------------------------------------------------------
 
+* KLU gives no .noise result, so this deck keeps SPARSE.
+.options sparse
+
 .control
 set num_threads=1
 set noaskquit

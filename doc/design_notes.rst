@@ -20,6 +20,19 @@ input, and the series resistor was shortened to hold the corner, which gave 85 u
 A single 1200 um pfet_01v8 failed with "could not find a valid modelname", because ngspice bins on
 the total width and the widest bin ends near 1 mm. The bypass is four repeated 300 um devices.
 
+1.3 Latch kick at the sampling instant
+-------------------------------------
+
+On the drawn comparator, the mode-shift bench (noise off, the 21 mV pre-offset held nulled) read
+-498 uV at the comparator inputs while clamped and -555 uV while connected to the filters, a shift
+of 57 uV against the 50 uV row (extracted comparator, tt). The drawn latch decides later in the
+cycle than the schematic, and the kick that its input pair couples back onto inp and inn has not
+died away by the next rise, by an amount that depends on the source impedance of each mode. The
+input capacitor was doubled to 2 pF on each side, which halves the kick, and the series resistor
+segments were shortened from 8.8 to 7 kohm to hold the filter corner above 1 MHz at ss_cold. The
+shift fell to 13.5 uV (-372 and -385 uV, same bench and corner) and the corner is 1.37, 1.06 and
+1.76 MHz at tt, ss_cold and ff_hot (xmit bench, schematic).
+
 2. Benches
 ==========
 
@@ -77,6 +90,29 @@ latch capacitance.
 The decision now takes 3.55 ns at tt and 3.14 ns at ss_cold, and dec holds at every corner. At
 ff_hot it takes 4.15 ns, still over the 4 ns row (see ``signoff/pending``).
 
+Three attempts were made at ff_hot before the comparator was drawn. Each is listed below with its
+decision time (schematic with the 2 fF wire loads, comparator bench at ff_hot).
+
+======= ================================================================ ===========
+Attempt Change                                                           decision_ns
+======= ================================================================ ===========
+1       Evaluation boost of 11.25 uA, gate capacitors halved             4.03
+2       pfet_01v8 dummies (W = 0.42, L = 0.25) on outp and outn, gated    4.71
+        by clk_b, to cancel the equalizer's charge injection
+3       Precharge copy halved to 1.25 uA, boost raised by 3.75 uA at the  4.19
+        same mean current
+======= ================================================================ ===========
+
+None was kept. At the rising edge the equalizer injects its channel charge and lifts both latch
+outputs by about 0.2 V, and the common mode then takes about 1.5 ns to fall to where the latch
+has gain. Attempt 2 removed the lift, but the dummies' capacitance slowed the regeneration by
+more than it gained. Attempt 3 raised the precharge level, so the common mode had further to
+fall. The sizes were then frozen for the layout.
+
+The wire loads were removed from the schematic once the layout existed (section 8). Without them
+the schematic decides in 2.80 ns at tt, 2.46 ns at ss_cold and 3.27 ns at ff_hot (schematic,
+comparator bench with the trip search of 8.5, ``signoff sim`` on the comparator configuration).
+
 3.3 Noise at ff_hot
 -------------------
 
@@ -84,8 +120,14 @@ The first comparator gave 440 uV rms at tt and 610 uV at ff_hot. At ff_hot the l
 close to zero threshold and strongly inverted, so their noise rivals the input pair's, and the
 preamplifier pole near 200 MHz set a wide noise bandwidth. The input pair was widened to
 W = 16, the cross-coupled loads were raised to 0.8 of the diodes, and a gate capacitor
-(nfet_01v8, W = 1.2, L = 1) was placed on an and on ap. The bench now gives 349 uV at tt,
-312 uV at ss_cold and 449 uV at ff_hot.
+(nfet_01v8, W = 1.2, L = 1) was placed on an and on ap. The bench then gave 349 uV at tt,
+312 uV at ss_cold and 449 uV at ff_hot (schematic).
+
+Once the comparator was drawn, its wiring loaded an and ap in place of the gate capacitors, and
+the memory of 8.5 lowered the cross-coupled loads to 0.6 of the diodes (W = 1.2). The gate
+capacitors are gone. The extracted comparator then gave 347 uV at tt, 302 uV at ss_cold and 399 uV
+at ff_hot (extracted, ``signoff sim`` of the noise bench on the comparator configuration). With the
+latch in one band and the larger evaluation boost it gives 414, 362 and 491 uV (8.7).
 
 3.4 Preamplifier memory
 -----------------------
@@ -93,9 +135,14 @@ W = 16, the cross-coupled loads were raised to 0.8 of the diodes, and a gate cap
 Trials with larger gate capacitors, or with a smaller calibration current, decided the +/-10 uV
 sequence wrongly at ff_hot after each change of sign once the low-phase preamplifier pole fell
 below about 85 MHz. The latch kicks an and ap through the gates of XML3 and XML4 as it regenerates,
-and a slow preamplifier does not settle the kick within the low phase. The gate capacitors are
-therefore limited to W = 1.2 (a pole near 100 MHz at ff_hot), and XML3 and XML4 are W = 1.
-A trial with these preamplifier sizes also decided a +/-5 uV sequence correctly at ff_hot.
+and again in the other direction when it is equalized. A slow preamplifier does not settle the
+second kick within the low phase, so the next decision leans towards the last one. XML3 and XML4
+are W = 1.
+
+The recovery is set by the capacitance on an and ap and by the net conductance of the loads,
+which is the diodes' less the cross-coupled pair's. The drawn wiring adds 12 to 14 fF to each
+node, so the cross-coupled pair was lowered from 0.8 to 0.6 of the diodes to restore the recovery
+(8.5). The lower preamplifier gain costs noise (3.3).
 
 4. Bias
 =======
@@ -147,6 +194,131 @@ capital letter found no Icarus image. ngspice only warned, and the transient ran
 sequencer to its end. The runner now links the image into the run folder under a lower-case name,
 and fails a run whose log shows that warning.
 
+5.5 Comparisons in the comparator bench
+---------------------------------------
+
+The comparator bench printed no figure under sign-off, because ngspice read the ``<`` of
+``zero_max < 0.2*vdd`` in a control line as input redirection and dropped the line. The bench now
+compares with ``lt`` and ``gt`` and prints each figure as soon as it is measured.
+
+5.6 Power integral
+------------------
+
+The first whole runs through ``benches/transient.py`` stopped at the power figure, because
+``numpy.trapz`` is gone from the NumPy that ``requirements.txt`` installs. The trapezoidal sum is
+now written out.
+
+5.7 Noise injection rectified by the input path
+-----------------------------------------------
+
+At ss_cold the startup runs showed a mean of -100 to -300 uV at the comparator input in the
+measurement window, a lag-1 correlation of +0.17 where the injection should leave none, and an
+injected rms near the 10 % tolerance. The noise source stepped 5 ns after each clock rise, so a
+step had only 19.5 ns to pass the two poles of the input path (the filter and the input switch
+into the 1 pF capacitor) before its first sample. The sampled response then nearly vanished at
+half the clock rate (0.0046 against 1.09 at DC, ss_cold), and white samples at the comparator took
+a source of 19 mV rms with 44 mV peaks, 55 times the noise. The pass gate on sn carries that swing
+on its own gate-source voltage, so its on-resistance moved with the current that it carried and
+the path rectified the source. Run on the input path and comparator alone, outside the benches,
+the mean error at the comparator was -136 uV at ss_cold and -17 uV at tt (schematic), and a source
+of a tenth the size gave a hundredth of the error.
+
+The source now steps on each clock rise, just after the sampling instant, so every step has a
+whole cycle before its first sample. The response at half the clock rate rises to 0.034 at
+ss_cold, the source falls to 4.7 mV rms there (3.4 mV at tt), and the same check gives -8 uV at
+ss_cold and -2 uV at tt. The response is measured with the comparator in place, clock held low,
+because its gate and Miller capacitance move the response near half the clock rate, where the
+source is largest. The step coincides with the clock's own edge, which also saves the simulator
+the breakpoints of a separate one (5 % of the time points in a 100-cycle probe). The half period
+is 32 cycles, so any 64 consecutive samples, the startup window among them, hold each noise value
+with its negative.
+
+5.8 Offset read as a decision threshold
+---------------------------------------
+
+Devices are silent in transient, so the startup bench reads the offset from the first 64
+decisions of the first measurement window and the noise values that produced them. The threshold
+that splits the decisions with the fewest on the wrong side is the offset, and the count's
+sigma Phi^-1((1 + C/N) / 2) is printed beside it as a cross-check with the number of wrong-side
+decisions.
+
+The threshold is taken on the noise values that the source puts on the sense drop, not on the
+sampled comparator inputs. With the pre-offset nulled, the held correction unbalances the
+preamplifier, and the latch kick that it leaves at the sampling instant shifts the comparator
+inputs by about -210 uV in both modes (mode-shift bench with the shift applied, tt, schematic:
+-209.8 uV clamped and -214.3 uV connected). Calibration nulls the comparator against that shift,
+so it is no offset of the sensor. Read on the sampled inputs, the threshold was -217 uV at tt
+where the count gave zero. The comparator's own threshold is printed as
+comparator_threshold_uv.
+
+5.9 Noise estimate at the balanced point
+---------------------------------------
+
+The noise bench held vcp = vcn = 0.9 V, so with mismatch the latch sat off balance at the .noise
+operating point, and at ss_cold two of four samples gave 533 and 537 uV. The bench now takes
+the reservoir level from a bias block of its own, and brings the latch to balance by a bisection
+on vcp - vcn with the latch outputs shorted by 1 mOhm, where the current through the short is a
+smooth function of the correction. A free latch still settled on either side at the balance point
+unless the solver started at the balanced level, so the node set is moved there (alterparam and
+reset, which keep the mismatch draw) before the short is opened. The correction is printed beside
+the estimate. KLU gives an empty .noise result, so the deck keeps SPARSE and reltol=1e-4 whatever
+the header sets.
+
+5.10 Simulation time
+--------------------
+
+The transient benches run at reltol=1e-3 with KLU ([spice] options of the main configuration).
+The comparator and noise decks set reltol=1e-4 for themselves, because their trip searches and
+balanced operating point resolve microvolts, and the noise and xmit decks keep SPARSE, because
+KLU gives no .noise result. The startup bench at tt (schematic comparator, nominal) was run at
+both tolerances and with two noise seeds, by ``signoff sim`` and by hand with SIGNOFF_SEED set.
+The runs are listed below.
+
+======== ==== ============== =========== =========== ==================
+reltol   Seed settle_cycles  Count       offset_uv   Time
+======== ==== ============== =========== =========== ==================
+1e-4     0    140            4 of 64     33.9        2.9 s a cycle
+1e-4     5    140            10 of 64    85.2
+1e-3     0    142            0 of 64     0.0         1.47 s a cycle
+1e-3     5    142            -10 of 64   85.2
+======== ==== ============== =========== =========== ==================
+
+Between the tolerances the offset figure moved by 34 and 0 uV, against 51 and 85 uV between the
+two seeds at one tolerance, and settling moved by two cycles (132 to 152 over the mismatch
+samples of the first CI run). The signed offset at seed 5 changed sign. The calibration ends
+anywhere within about one fine step, so a small change of the arithmetic moves the last pump
+event, which the offset follows. The change was kept.
+
+In a 100-cycle probe of the startup deck run side by side under the same load, KLU took 138 s
+against 148 s for SPARSE, and KLU with device bypass took 94 s. Bypass skips a device whose
+terminals moved less than the tolerance, which at reltol=1e-3 can hide a few tens of microvolts at
+the input pair, so only the whole bench, whose counts at +/-1 mV need no such resolution, sets it.
+A larger maximum step (2 ns) or a looser truncation tolerance (trtol=20) left the number of time
+points within 3 %, because the steps are set by the switching edges of every cycle and by the
+breakpoints of the sources and bridges. Stepping the noise source on the clock edge saved 5 % of
+the time points.
+
+With every lever in place, the clean-clone run of ``.ci/run`` on 8 cores took 40 minutes and its
+processes used 275 CPU minutes (user 273, system 2, from bash's ``time``), against the 150 minutes
+of the plan. The bench times that it printed sum to about 281 minutes: the 15 startup runs 164,
+the whole bench 54, the pump bench 28, drift 16, preoffset 10 and the rest under 10. With eight
+runs sharing the machine, one startup run at tt took 481 s, where the same run alone beside one
+other took 274 s, so part of the figure is the load of the run itself. The plan's budget is not
+met and stands in the pending list. The largest levers left are the cost of a cycle, set by the
+switching edges and the co-simulation's rejected steps (26 % of the time points), and the pump
+bench's trip search, which simulates six pumps for every bisection step.
+
+5.11 Time reversal in the Icarus shim
+-------------------------------------
+
+A startup run at ss_cold printed ``Error: time reversal (8.28862e-06->8.288546654e-06) in Icarus
+Shim VPI!`` once, finished every cycle of its tester and wrote all of its figures, and the runner
+failed it on the error line. ngspice had rejected an analog step after the Verilog side had
+advanced to its end, and the shim holds the Verilog side until the analog time catches up, 73 ps
+later here. The runner now passes such a line when the reversal is shorter than the sequencer
+model's own 100 ps output delay, prints a note with the count and the largest reversal, and still
+fails a run on any other error line or a longer reversal.
+
 6. Pumps
 ========
 
@@ -161,16 +333,500 @@ raised the charge that every pump event injects into both reservoirs, which pull
 mode down. It was not kept. Its startup runs were lost to the path fault of 5.4, so the settling
 it gives is not known.
 
-5.5 Comparisons in the comparator bench
----------------------------------------
+6.2 Sampling in the pump bench
+------------------------------
 
-The comparator bench printed no figure under sign-off, because ngspice read the ``<`` of
-``zero_max < 0.2*vdd`` in a control line as input redirection and dropped the line. The bench now
-compares with ``lt`` and ``gt`` and prints each figure as soon as it is measured.
+An event completes about 25 ns after its request, so the first pump bench, which sampled one
+cycle after the first request of each group, read (u2 + u3 + u4 - d1) / 4 as the up step and
+five eighths of the event as the coarse step. It also took A_cal as 0.25. The bench now runs 16
+requests of each direction between idle cycles and samples each reservoir in the idle cycles. It
+measures A_cal with the comparator's trip search at the corner's vpre over a chord of +/-80 mV,
+and presets one pump of each gear at vpre and two at vpre +/- D/2 with D = 20 mV / A_cal.
 
-5.6 Power integral
-------------------
+The first version of this bench held the correction for 200 cycles and searched the trip point in
+16 steps, and at ss_cold it did not finish within the 30 minutes that sign-off allows. It now holds
+for 40 cycles, scales the leakage drift to 200, and searches in 12 steps.
 
-The first whole runs through ``benches/transient.py`` stopped at the power figure, because
-``numpy.trapz`` is gone from the NumPy that ``requirements.txt`` installs. The trapezoidal sum is
-now written out.
+6.3 Integration tolerance and pump charge
+-----------------------------------------
+
+Run at reltol=1e-3 with the 0.5 ns maximum step, the pump bench at tt gave a fine down step of
+137 uV per reservoir, against 78 uV at reltol=1e-4. The coarse step moved by 4 %. The pump bench
+therefore sets reltol=1e-4 in its own deck, and a bench that reads the fine gear at reltol=1e-3
+must be checked against 1e-4.
+
+6.4 Hold switches at ss_cold
+----------------------------
+
+The hold switches were two stacked lvt nfets. At ss_cold their gates sit 0.82 V above the
+reservoir, close to their threshold with body effect, so a share from a transfer node above vcal
+stopped early. With the transfer node charged from VDD, the coarse node fell only from 1.65 V to
+1.58 V in the share (pump bench deck, ss_cold, waveform). Each nfet now has an lvt pfet in
+parallel (W 0.42, L 0.35) gated by hold_n.
+
+6.5 Coarse gear from the rails
+------------------------------
+
+The source chain carries 3 nA at ss_cold and 0.53 uA at ff_hot. Within eight coarse events at
+ss_cold, high and low drew together from a span of 1.03 V to 0.80 V, and over the hundreds of
+events of a start-up they droop further. Together with 6.4 this gave the coarse spread of 4.7
+that the start-up runs showed. The coarse gear now charges the transfer node from VDD and VSS
+through select switches, and only the fine gear draws on the chain. One pump of the pair charges
+from the high source and the other from the low one, so the event of both pumps depends on the
+source span alone, and not on the common mode of the reservoirs.
+
+6.6 Step calculation
+--------------------
+
+A share moves one reservoir by C_x (V_s - v_cal) / (C_x + C_r), where V_s is the level the
+transfer node reaches. The event of both pumps moves vcp - vcn by C_x (V_H - V_L) / C_r, and the
+comparator sees A_cal times that. V_H - V_L is the span plus the feedthrough of the source
+switches, which leaves the transfer node 0.07 to 0.22 V outside each source level.
+
+The reservoir holds eight lvt nfet units of 20 x 8 um (about 10.8 pF) and, over them, a
+cap_mim_m3_1 and a cap_mim_m3_2 of 20 x 8 um each (5.3 pF in all), so C_r is about 16 pF. In the
+coarse gear C_x is the 6.1 fF gear capacitor plus the parasitic of the transfer node, about 1.5 fF
+of devices on the schematic. At tt this gives 0.333 x 7.6 fF x 1.8 V / 16 pF = 280 uV, and the
+bench reads about 400 uV, because the feedthrough and the share add to the nominal span.
+
+The bench gives the figures below at the input (``signoff sim signoff/maziq.toml pump --corner
+C``, schematic pumps, extracted comparator). At ss_cold the bench did not finish within 30
+minutes under sign-off, so that row comes from the same deck with the comparator's schematic, a
+shorter hold and the model files included by hand.
+
+========= ====== ====== ========= =========== =========== =========== ===========
+Corner    A_cal  D, mV  Span, V   Coarse, D 0 Coarse held Fine, D 0   Fine held
+========= ====== ====== ========= =========== =========== =========== ===========
+tt        0.317  63.1   1.215     373 uV      360 uV      55 uV       54 uV
+ss_cold   0.292  68.5   1.030     309 uV      301 uV      38 uV       41 uV
+ff_hot    0.336  59.6   1.501     400 uV      386 uV      61 uV       65 uV
+========= ====== ====== ========= =========== =========== =========== ===========
+
+The span is that of the fine chain, and the coarse gear spans VDD. The held columns give the smaller
+coarse event and the larger fine event at +/-D. The coarse step spreads by 1.3 over the corners,
+within the plan's 3.4. Settling takes about 12 + 20 mV / s_c + 65 cycles for a coarse step s_c,
+so 143 cycles at ss_cold, 132 at tt and 128 at ff_hot on the bench's figures, with the reservoirs
+at vpre. After lock, two coarse steps of error (at most 800 uV) are within the first fine
+window's reach of 36 events at the fine step. The drift of the held correction over 200 cycles at
+ff_hot was -0.4 uV at the input, in a run of the bench that still held for 200 cycles.
+
+6.7 Fine step
+-------------
+
+The fine event must stay within 40 uV at the input. It is set by the parasitic of the transfer
+node, C_p (V_H - V_L) / C_r, about 1.7 fF with the feedthrough on the schematic. For 40 uV at ff_hot
+(A_cal 0.34, 1.85 V including feedthrough) C_p / C_r must be below 6.4e-5, so C_r above 27 pF, and
+the drawn pump adds 2.6 fF of wiring to the node (7.1). Two attempts were recorded.
+
+1. Coarse and fine gear from the rails, with the pfet hold switches of 6.4 and no MIM over the
+   reservoir: 113 uV at D = 0 and 120 uV held at tt, with a coarse event of 616 uV (pump bench
+   deck with a shortened hold, outside sign-off).
+2. Fine gear from the chain, coarse from the rails (6.5), with the MIM capacitors over the
+   reservoir: 53 uV at D = 0 and 58 uV held at tt, 38 and 41 uV at ss_cold (same deck), and
+   the figures of the table in 6.6 under sign-off.
+
+3. The pump drawn again with the transfer node's strips shared (7.6), 2.66 fF of wiring on
+   xfer. On the extracted pump the bench gives the figures below (``signoff sim
+   signoff/maziq.toml pump``, run folder build/signoff/me_p1, extracted comparator and pumps).
+
+   ========= ====== =========== =========== =========== ===========
+   Corner    A_cal  Coarse, D 0 Coarse held Fine, D 0   Fine held
+   ========= ====== =========== =========== =========== ===========
+   tt        0.317  508 uV      485 uV      107 uV      115 uV
+   ss_cold   0.294  392 uV      384 uV      76 uV       81 uV
+   ff_hot    0.336  570 uV      551 uV      141 uV      150 uV
+   ========= ====== =========== =========== =========== ===========
+
+The fine rows stay unmet, with 76 to 150 uV against 40 uV, and stand in the pending list. The
+coarse step spreads by 1.45 over the corners on the drawn pump, within the plan's 3.4. A smaller
+C_p needs the gear switches off the transfer node, for example a second transfer path for the
+gear capacitor, and the 0.87 fF between xfer and gtop (7.1) taken out of the drawing.
+
+6.8 Reservoir level at the release of the preset
+------------------------------------------------
+
+With the pfet hold switches of 6.4, the reservoirs float to 1.74 V at ff_hot while the sensor is
+disabled, and the 32-cycle preset brought them only to 1.40 V against a vpre of 1.17 V (startup
+bench at ff_hot, schematic pumps and extracted comparator, noise on). Settling there took 126
+cycles, with 52 coarse events of 404 uV at the input. At ss_cold the reservoirs were released at
+0.64 V against 0.80 V, because the replica chain of the bias carries a few nA there and vpre
+itself reached only 0.66 V within the preset. A deck of the bias and two pumps alone, outside
+sign-off, gave 0.63 V after 800 ns with these pumps and 0.66 V with the first ones. A_cal at that
+level is about 0.12, so the pumps held 162 mV, and settling took 229 cycles with 164 coarse
+events of 0.99 mV between vcp and vcn (startup bench at ss_cold, schematic pumps). On the drawn pumps and
+comparator the same bench released the reservoirs at 0.637 V, held 167.6 mV and settled in 197
+cycles (run folder build/signoff/me_x8, extracted). The slow start of the replica is still open.
+
+7. Pump layout
+==============
+
+The pump is drawn by the layout script as one cell, ``maziq_pump``, and both pump instances use
+it. The two reservoir rows fill the lower 43 um, and the 16 MIM capacitors of the reservoir are
+stacked over them in pairs (7.5). Above them lie a channel for the n-row gates, the n row, a middle
+channel for the strips of both rows, the p row (drawn in its own cell and mirrored, so its strips
+face the middle channel) and a channel for the p-row gates. The source-level and gear capacitors
+sit above that channel. Every size is read from the pump schematic when the script runs, so a
+change of W or L needs no edit of the drawing. The cell is 35.6 x 72.3 um.
+
+.. image:: layout_pump.png
+
+The picture is the drawn layout of ``maziq_pump`` (not an extraction), written by the layout
+script with a picture folder given. The core cell ``maziq_core_layout`` places the comparator
+between two pumps, the left one mirrored, and joins vcp and vcn in met2 to the vcal met1 strip at
+the reservoir edge of each pump. It measures 98.5 x 72.3 um with the 26.0 x 42.5 um comparator.
+The 60 um height of the plan is missed by the row of source-level capacitors, which no longer fit
+over the reservoir.
+
+.. image:: layout_core.png
+
+The pump sign-off configuration has one bench (``benches/pump_cell.sp``), which pumps one
+reservoir four times up and four times down in each gear from the midpoint of its own source
+levels. The figures below are the step per event on one reservoir, from ``signoff sim`` of that
+configuration on the extracted layout (run folder ``build/signoff/pumpdraw_extracted``) and, with
+``--schematic``, on the schematic (``build/signoff/pumpdraw_schematic``).
+
+============ ============== ============== ============ ============ ============
+Corner       Coarse, extr.  Coarse, schem. Fine, extr.  Fine, schem. Row limit
+============ ============== ============== ============ ============ ============
+tt           812 uV         590 uV         168 uV       74 uV        286 to 1440
+ss_cold      743 uV         570 uV         140 uV       65 uV        286 to 1440
+ff_hot       873 uV         620 uV         206 uV       88 uV        286 to 1440
+============ ============== ============== ============ ============ ============
+
+The row limits are the plan's 143 to 720 uV input-referred coarse step for two pumps at A_cal
+0.25. ``signoff run`` on the pump configuration passes both DRC decks, LVS and the row. The
+extraction holds 2.66 fF of wiring on xfer, 0.87 fF of it to gtop and 0.41 fF to stack, whose
+strips run beside the xfer strips across the middle channel.
+
+7.1 Transfer-node wiring
+------------------------
+
+The first drawing ran the transfer node as a 10 um met2 track between the switch-gate tracks. The
+extraction put 5.6 fF of wiring on xfer, against the 0.2 fF wire load in the schematic, and the
+coarse step at tt rose from 578 to 1322 uV (pump_cell at tt, preset at 0.52 VDD, extracted
+against schematic). The transfer switches of both rows were grouped at one end of the rows, the
+gtop track was moved off the xfer track with vss between them, and the p-row switches were placed
+over their n-row partners so that the xfer strips of both rows land on a 1.8 um track. The wiring
+on xfer fell to 3.0 fF and then to 2.6 fF. The drawing of 7.6 holds 2.66 fF with the hold pfets
+and the source select switches added, and the steps in the table above are still higher than on
+the schematic, because that wiring is about twice the devices' own load on the node.
+The schematic no longer holds a wire load on xfer, since LVS refuses an ideal capacitor, so only
+the extracted figures include it.
+
+7.2 Source-level chain fingers
+------------------------------
+
+The W = 10 um diodes of the source-level chain are drawn as five fingers of 2 um. The kit models
+a 2 um finger in another bin than one 10 um device. A run of the schematic with each diode split
+into five parallel 2 um devices (pump_cell at tt, outside sign-off) moved the preset level from
+0.943 to 0.969 V, the same level as the extraction, and left both steps unchanged. Two fingers of
+5 um gave 0.950 V but would raise each row by 3 um. The chain in the bias replica must have the
+same fingers as the drawn pump chain, or vpre misses the pumps' midpoint by about 25 mV.
+
+7.3 Implant and threshold-implant gaps
+--------------------------------------
+
+The first drawing placed neighbouring transistors 0.35 to 0.4 um apart, and KLayout's deck
+reported nsdm.1, psdm.1 and lvtn.2, because each device's own implant box left a gap under
+0.38 um. Neighbours of the same implant, and neighbouring low-threshold devices, now get the gap
+between them filled.
+
+7.4 Substrate taps under the reservoir
+--------------------------------------
+
+With one tap column beside the reservoir, Magic's rules reported LU.2 (n-diffusion more than
+15 um from a p-tap) across the middle of each row. Tap columns now run under each reservoir row
+every 3 um and at its right end, and the n row has a tap at the reservoir's right edge.
+
+7.5 Stacked MIM capacitors over the reservoir
+---------------------------------------------
+
+Each of the eight columns over the reservoir holds a cap_mim_m3_1 (vss on met3, vcal on met4)
+under a cap_mim_m3_2 (vcal on met4, vss on met5). Magic refuses via3 under cap2m, so cap2m is
+drawn 0.6 um higher than capm and the top-plate via3 row of the lower capacitor lies in the strip
+that cap2m leaves open. The met5 plate reaches met3 through a met4 island below the array, 1.34 um
+from cap2m. The met3 plate joins the reservoir's vss straps through via2 in the gaps between the
+capm columns, where via2 is allowed. The eight capacitors of each kind cover about 35 x 42 um,
+which leaves no room over the reservoir for the source-level capacitors, so they moved above the
+p row and the cell grew from 60.2 to 72.3 um.
+
+7.6 Hold and transfer switches in shared strips
+-----------------------------------------------
+
+XH1, XH2 and XGN share one nfet_lvt strip (vcal, stack, xfer, gtop), and XH1P, XH2P and XGP the
+same order in a pfet_lvt strip above it, so xfer is an inner strip of both. XSL shares a strip
+with XSLC and XSH one with XSHC, each with xfer at its end and placed beside the hold strips.
+In the first drawing the p-row strips of vcal, stack and xfer landed 0.08 to 0.4 um from their
+n-row partners, and both decks reported mcon, via and met1 spacing and over-long cuts where the
+two via stacks overlapped (``signoff run`` of the pump configuration). Such a p strip now joins its
+partner with a li jog on the track instead of its own via stack.
+
+
+8. Comparator layout
+====================
+
+The comparator is drawn by the layout script with ``make layout`` and measures 26.0 x 42.5 um
+(1106 um2). Six bands of devices are stacked, each between a channel of met2 gate tracks below
+and a channel of met2 source and drain tracks above. A net that spans channels is joined by a met3
+spine. From the bottom up the bands hold the bias copies and clock switches, the input pair with
+its tail, the calibration pair, the preamplifier loads, the latch, and the output logic. The latch
+band holds the latch input pair, the cross-coupled loads, the equalizer, both detectors and their
+clears, so outp and outn stay within one pair of channels (8.7). Every band has a substrate or
+well tap at each end.
+
+.. image:: layout_comp.png
+
+The picture is the drawn layout of ``maziq_comp`` (not an extraction), written from the GDS of
+``make layout`` by the layout script's picture function.
+
+The matched pairs are drawn as follows. A and B are the two sides. Each dummy has gate, source
+and drain on the net of the strip end that it sits on. The strips on an and ap carry no dummies,
+because a dummy there only adds capacitance to those nodes (8.5), and the latch strips carry none
+for the same reason (8.7).
+
+============= ================== ==========================================================
+Devices       Fingers per side   Arrangement
+============= ================== ==========================================================
+XMI1, XMI2    4 of W = 4         AABBBBAA on one strip, sources shared, a dummy at each end
+XMC1, XMC2    2 of W = 0.5       AB and BA strips side by side, no dummies
+XML3, XML4    2 of W = 0.5       ABBA on one strip, no dummies
+XML1, XML2    2 of W = 0.5       ABBA on one strip with XMEQ at its end, no dummies
+XMD1, XMD2    2 of W = 1         AB and BA strips side by side, no dummies
+XMX1, XMX2    2 of W = 0.6       AB and BA strips side by side, no dummies
+============= ================== ==========================================================
+
+The ports are labelled on metal in the top cell as listed below. The nets that benches probe
+(outp, outn, an, ap and clk_b) carry labels on their met3 spines.
+
+========================== ====== =================
+Port                       Layer  Edge
+========================== ====== =================
+inp, inn, vbn, vbc         met3   bottom
+vcp                        met2   left
+vcn                        met2   right
+clk_c, dec                 met3   top
+vss                        met2   bottom rail
+vdd                        met2   top rail
+========================== ====== =================
+
+Both DRC decks find no error and the extraction matches the schematic (``signoff run`` on the
+comparator configuration). The noise and the comparator bench figures of the extracted netlist
+are given in 8.7. Magic renumbers the devices at every extraction and lists drain and source in
+either order, so the benches find the input devices by their nets.
+
+8.1 Dummies on signal nets
+--------------------------
+
+The first drawing gave its dummies a gate on vss or vdd and both ends on tail, an, ap, outp or
+outn. LVS then found 3 nfet_01v8, 2 nfet_01v8_lvt and 4 pfet_01v8_lvt more in the layout than in
+the schematic, because netgen keeps a device whose source and drain share a net if its gate is on
+another. Each dummy gate is now tied to its own strip end, and netgen drops it.
+
+8.2 Substrate and well taps
+---------------------------
+
+With one tap at the right end of each band, Magic reported LU.2 and LU.3 (diffusion more than
+15 um from a tap) at the left. Every band now has a tap at both ends.
+
+8.3 Offset of the drawn comparator
+----------------------------------
+
+The first extraction held 26.5 fF of wiring on an, 25.0 fF on ap and 11.5 fF between them, because
+the input pair sat at the bottom, the loads at the top and both spines ran side by side over the
+full height. The comparator bench found a trip point of +388 uV (extracted, tt). Reordering the
+spines with a vss shield between an and ap moved it to -1398 uV, and the clock lines coupled
+0.47 fF into outp against 1.13 fF into outn. The bands were then reordered to hold every device
+on an and ap in adjacent bands, which left 22.5 fF on an and 20.3 fF on ap with the gate
+capacitors in place, and a trip point of +952 uV at tt and +982 uV at ff_hot. Calibration nulls
+such an offset within its reach of about +/-40 mV.
+
+The gate capacitors were removed in one trial, since the wiring takes their place. The schematic
+then gave 555 uV of noise at ff_hot against the 500 uV row (noise bench, schematic), so they
+were restored at first. The extracted netlist gives far less (8.5), and they are now gone.
+
+8.4 Trip point in the comparator bench
+--------------------------------------
+
+With the offset of 8.3 the +/-10 uV sequence about zero was decided alike in every cycle, and the
+bench printed no decision time. The bench now finds the trip point first and applies the sequence
+about it. The trip at vcp = vcn is read in the third cycle of a constant input, because on the
+extracted netlist the first decision trips about 50 uV lower than the clocked cycles that follow.
+
+8.5 Decision memory after extraction
+------------------------------------
+
+About its trip point the extracted comparator decides cycles 1 to 4 of the sequence correctly,
+but decides cycle 5 (+10 uV after two negative decisions) wrongly at tt and ff_hot, so the bench
+measures no rising decision and its run fails. The schematic decides the same sequence correctly
+with the input 8 uV off its trip point. The trials listed below were run on the extracted netlist
+at tt, outside sign-off. Each bisected the trip point and then ran the sequence at offsets from
+it of up to +/-24 uV in steps of 8 uV, and the table gives the offset at which all five cycles
+were decided correctly.
+
+===================================================================== ==================
+Change to the extracted netlist                                       Correct at
+===================================================================== ==================
+None                                                                  no offset
+Dummy gates moved to the supplies                                     no offset
+Couplings of an and ap to every signal net removed                    no offset
+Couplings of the clocks to an, ap, outp and outn removed              no offset
+Cross-coupled loads at 0.7 of the diodes                              no offset
+Dummy gates on the supplies, wiring on an and ap scaled to 0.3        +8 uV
+All wiring capacitance removed                                        0 uV
+===================================================================== ==================
+
+The memory therefore comes from the total wiring on an and ap, which slows the preamplifier's
+recovery from the latch kick (3.4). Two attempts were made on the schematic and the drawing, each
+checked on the extracted netlist at every corner (``signoff sim`` of both benches on the
+comparator configuration). They are listed below with the wiring on an and ap.
+
+======= ============================================================= ============= ====================
+Attempt Change                                                        an, ap wiring Result
+======= ============================================================= ============= ====================
+1       Gate capacitors XMPN and XMPP removed                         19.5, 17.3 fF cycle 5 wrong at tt
+                                                                                    and ff_hot
+2       Cross-coupled loads at 0.6 of the diodes (W = 1.2), no        14.2, 12.0 fF all cycles right at
+        dummies on the calibration pair and the preamplifier loads                  every corner
+======= ============================================================= ============= ====================
+
+Attempt 2 was chosen from the trials below, run at tt on the netlist of attempt 1 outside sign-off.
+Two measures describe the recovery. The low-phase gain is the difference of ap - an at the end of
+the low phase between runs at a constant +10 and -10 uV about the trip point, divided by 20 uV,
+so it holds the residue of each decision's kick as well as the input. The recovered fraction is
+how far ap - an has moved, at the end of the low phase of cycle 5, from its level at a constant
+-10 uV to its level at +10 uV.
+
+========================================================= ========= ========= ============
+Change to the netlist of attempt 1                        Low-phase Recovered Cycle 5
+                                                          gain      fraction
+========================================================= ========= ========= ============
+None                                                      38.3      0.17      wrong
+XML3 and XML4 one finger each (W = 0.5)                   --        --        wrong
+Wiring on an and ap halved                                --        --        wrong
+Coupling between an and ap removed                        29.8      0.22      wrong
+Dummies on an and ap removed                              22.5      0.30      wrong
+Cross-coupled loads at 0.7 of the diodes                  18.4      0.29      wrong
+Cross-coupled loads at 0.6 of the diodes                  9.1       0.49      wrong
+Cross-coupled loads at 0.5 of the diodes                  5.4       0.70      right
+Loads at 0.6, dummies on an and ap removed                5.7       0.79      right
+Schematic of attempt 1, for comparison                    7.2       0.96      right
+========================================================= ========= ========= ============
+
+The two trials marked with dashes ran the sequence at offsets from -12 to +12 uV about the trip
+point and found no offset with all five cycles right. The last trial also recovered 0.90 at ff_hot
+and gave 390 uV of noise there, against 393 uV with the loads at 0.5, so the loads at 0.6 without
+the dummies were drawn. The extracted figures of attempt 2 are listed below.
+
+======== ===== =========== =========== ========= ========== ========= ========
+Corner   A_cal decision_ns precharge_v dec_holds Trip point Noise     Power
+======== ===== =========== =========== ========= ========== ========= ========
+tt       0.273 10.57       1.414 V     0         +3114 uV   347 uV    43.7 uW
+ss_cold  0.284 10.53       1.023 V     0         +3097 uV   302 uV    37.0 uW
+ff_hot   0.262 12.62       1.779 V     0         +3064 uV   399 uV    51.9 uW
+======== ===== =========== =========== ========= ========== ========= ========
+
+The trip point rose from about +1 mV because the preamplifier gain is lower, and calibration
+nulls it. Before this attempt the run of attempt 1 gave 250 uV of noise at tt, 215 uV at ss_cold
+and 320 uV at ff_hot (extracted).
+
+8.6 Decision time after extraction
+----------------------------------
+
+With every cycle decided right, the bench measures a decision time, and it is 10.5 to 12.6 ns on
+the extracted netlist. dec_holds is therefore 0 at every corner, because dec must hold from 5 ns
+after each rising edge. The memory is not the cause. At tt the latch outputs split by 0.5 V about
+7.7 ns after the rising edge in every cycle, also at a constant +/-10 uV, while the schematic
+splits them in 2.1 ns (sequence about the trip point, outside sign-off).
+
+The latch outputs carry 10.5 fF (outp) and 11.0 fF (outn) of wiring, 2.85 fF of it between them,
+which slows the regeneration of the small latch devices. Couplings are not the cause either.
+Removing those of the clocks to an, ap, outp and outn from the netlist moved the trip point from
++3.1 mV to -0.25 mV and left 7.5 ns, and removing those of every signal net left 7.0 ns. The trip
+point itself comes from unequal clock couplings (clk_c gives 0.45 fF to outn and 0.20 fF to outp,
+clk_b 0.54 fF to ap and 0.27 fF to an). outp and outn ran from the latch input band through the
+loads band to the logic band, so the latch was redrawn in one band (8.7).
+
+8.7 Latch in one band
+---------------------
+
+The latch input pair, the cross-coupled loads, the equalizer, the detectors and their clears are
+drawn in one band above the preamplifier loads, so outp and outn no longer leave it. The NMOS of
+the latch sit at the left end, next to the an and ap spines, and the clears sit at the right end
+beside the detectors, so set and reset stay short as well. In the first drawing of this band outp
+and outn carried 5.3 and 5.6 fF of wiring, 2.4 fF of it between their adjacent tracks, and the
+decision took 6.74 ns at tt. A vdd track now runs between outp and outn in both channels, which
+cut the coupling to 0.8 fF. Three attempts were made, each run on the extracted netlist with
+``signoff sim`` of the comparator bench (run folders ``build/signoff/latch_tt``,
+``latch_ss_cold`` and ``latch_ff_hot``). They are listed below with the decision time and the
+power at tt.
+
+======= ============================================= =========== =========== =========== ========
+Attempt Change                                        tt          ss_cold     ff_hot      Power tt
+======= ============================================= =========== =========== =========== ========
+1       Latch in one band, vdd between outp and outn  6.56 ns     --          7.68 ns     42.6 uW
+        (5.8 and 6.1 fF of wiring)
+2       Evaluation boost raised from 10 to 20 uA      5.62 ns     5.08 ns     --          50.3 uW
+        (XMT4 and XMT5 at W = 4)
+3       ltail spine moved off the clk_c spine         5.45 ns     4.92 ns     6.30 ns     50.4 uW
+======= ============================================= =========== =========== =========== ========
+
+Attempt 3 was needed because the redrawn ltail spine ran beside the clk_c spine over most of the
+height and took 2.6 fF from it. At each rising edge ltail jumped from 0.55 to 1.0 V and turned the
+latch input pair off for about 1 ns. The spine now runs in a quiet column, and 1.1 fF remains.
+
+The comparator bench figures of attempt 3 are listed below (extracted). Every corner decides the
++/-10 uV sequence correctly, so the memory of 8.5 is kept. The noise comes from ``signoff run`` on
+the comparator configuration.
+
+======== ===== =========== =========== ========= ========== ========= ========
+Corner   A_cal decision_ns precharge_v dec_holds Trip point Noise     Power
+======== ===== =========== =========== ========= ========== ========= ========
+tt       0.307 5.45        1.405 V     0         -200 uV    414 uV    50.4 uW
+ss_cold  0.316 4.92        1.010 V     1         -205 uV    362 uV    39.6 uW
+ff_hot   0.317 6.30        1.769 V     0         +698 uV    491 uV    58.5 uW
+======== ===== =========== =========== ========= ========== ========= ========
+
+The dec_holds figures of 0 came from the bench, not the latch. The bench read dec from 5 ns after
+each rise, before the drawn comparator's slower decisions had settled. It now reads from 9 ns,
+and dec holds at every corner (comparator bench in the main configuration, extracted).
+
+The 4 ns row is still missed, so the configuration keeps the noise row alone. A probe run at tt
+on the netlist of attempt 2, outside sign-off, shows where the time goes. The equalizer and the
+clock lift both outputs by about 0.1 V at the rising edge, and the common mode takes about 1.7 ns
+to fall to 1.2 V, where the cross-coupled loads have gain. Regeneration from near balance then
+takes about 2 ns at a time constant near 0.24 ns. After the outputs split, the falling side slews
+on the tail current, and the detector, the output latch and the buffer take another 1.5 ns. The
+boost of attempt 2 shortened all three by only about 15 % at a cost of 8 uW at tt. The noise rose
+at every corner over these attempts (347 to 414 uV at tt, 399 to 491 uV at ff_hot), and its cause
+was not separated.
+
+9. Crossings
+============
+
+Each block's shortest bench was run once at the four crossings of architecture section 8, outside
+CI, with ``signoff sim crossings/maziq.toml`` (configuration crossings/maziq.toml, the comparator
+and the pump extracted, the other blocks schematic). The figures are listed below, block by
+block. The pump bench covers maziq_pump with maziq_bias and maziq_detect, and the xmit bench
+covers maziq_sense with maziq_xmit.
+
+========================= ========== ========== ========== ============== ==============
+Block, figure             Row        ss_hot_low ff_hot_low ss_cold_low_rc ff_hot_high_rc
+========================= ========== ========== ========== ============== ==============
+comp.a_cal                >= 0.2     0.304      0.316      0.316          0.317
+comp.decision_ns          <= 4 ns    6.25       6.54       4.92           6.30
+comp.dec_holds            >= 1       1          1          1              1
+comp.precharge_v          >= 0.4 V   1.194      1.411      1.010          1.769
+noise.vn_in_uv            <= 500 uV  490.5      489.4      361.7          490.9
+xmit.corner_mhz           1 to 4 MHz 1.24       1.29       1.64           1.10
+xmit.bypass_ohm           <= 5 ohm   3.49       2.84       3.48           2.37
+pump.a_cal                           0.307      0.330      0.294          0.336
+pump.coarse_input_d0_uv   >= 150 uV  408        486        364            630
+pump.coarse_input_held_uv >= 150 uV  396        466        355            609
+pump.fine_input_d0_uv     <= 40 uV   98.2       110        80.2           129
+pump.fine_input_held_uv   <= 40 uV   105        118        86.4           137
+========================= ========== ========== ========== ============== ==============
+
+The comparator, noise and xmit figures come from run folder build/signoff/crossings_a, the pump
+figures from build/signoff/crossings_b. Every block works at every crossing. The decision time and
+the fine step miss their rows there as they do at the locked corners, and stay pending. The noise comes within 10 uV of its row at three crossings, as it
+does at ff_hot.

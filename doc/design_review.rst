@@ -30,13 +30,17 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - blocker
      - A_cal of at least 0.2, source span of at least 0.8 V, decimation by 8 in the fine gear,
        pre-offset as a threshold shift inside the comparator.
-     - Pump steps at D = 0 and at the held D (``pump`` bench), startup with the shift at every
-       corner and mismatch sample, model offset (*later*).
+     - Pump step rows at D = 0 and at the held correction of both signs at every corner
+       (``pump`` bench, which measures A_cal at the corner's reservoir level), startup with the
+       shift at every corner and mismatch sample on the drawn comparator and pumps, model offset
+       (*later*).
    * - R3
      - A diode reducer sets the gear ratio, which then spreads by 2.7 over the corners.
      - major
      - The gear capacitor on the transfer node sets the coarse step, the diodes only trim levels.
-     - model.resolution_uv at every corner (*later*).
+     - Coarse-step minimum and fine-step maximum rows at every corner (``pump`` bench), the
+       in-situ coarse step printed by startup (coarse_step_input_uv), model.resolution_uv at every
+       corner (*later*).
    * - R4
      - Calibration on transistors runs without noise, and C/G reads a 300 uV offset as 267 uV.
      - major
@@ -74,7 +78,8 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - The offset budget left out the window residual and the count estimate.
      - major
      - Systematic terms within 150 uV and random terms within 50 uV rms.
-     - startup.offset_uv over every corner and sample (*later*).
+     - startup.offset_uv at every corner and its four mismatch samples on the drawn comparator
+       and pumps, read as a decision threshold with the count beside it.
    * - R11
      - CI time did not close at 0.6 to 0.9 s a cycle.
      - major
@@ -137,3 +142,77 @@ below.
        so every window holds each value with its negative wherever it starts, and its magnitudes
        are the quantiles of the normal distribution. ``tests/test_injection.py`` checks the
        pairing and the inverse, and every run checks the injected rms against the estimate.
+
+3. Review of the first whole circuit
+====================================
+
+The first whole circuit on transistors was read as netlists, bench logs and waveforms of a
+clean-clone CI run, and some of its decks were run again. The cases found are listed below with
+the fix and the run that now covers each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The injection left a mean of -100 to -300 uV at the comparator in the window at ss_cold,
+       and the offset row read it.
+     - major
+     - The source steps on the clock rise, so the path no longer rectifies it (design notes 5.7).
+       The offset is read as a decision threshold on the injected noise values, with the count as
+       a cross-check (5.8). The mode shift gets a row of its own.
+     - startup prints input_mean_uv, injection_error_rms_uv, wrong_side_decisions and
+       offset_count_uv at every corner and sample; row mode_shift (``modeshift`` bench) at every
+       corner.
+   * - L2
+     - The noise bench held vcp = vcn, so with mismatch the latch sat off balance and two ss_cold
+       samples read over 500 uV.
+     - major
+     - The estimate is taken at the balanced point found by a bisection on vcp - vcn (5.9).
+     - ``noise`` bench prints correction_mv beside vn_in_uv; row noise at every corner.
+   * - L3
+     - Settling at ss_cold took 288 cycles because the coarse step there was a third of the step
+       at tt.
+     - major
+     - The coarse gear charges from the rails and the pfet hold switches complete every share
+       (design notes 6.4 and 6.5). On the drawn pump the coarse step spreads by 1.45 over the
+       corners, and settling is 135, 197 and 132 cycles at tt, ss_cold and ff_hot.
+     - row settle at every corner; pump step rows at every corner.
+   * - L4
+     - The bench time summed to about 247 minutes, over CI's budget.
+     - major
+     - reltol=1e-3 and KLU in the transient benches, startup stopped 64 cycles into the window, the
+       disabled check folded into the whole bench's second window, the mode shift on a short bench
+       (5.10).
+     - ``.ci/run`` prints the CPU time of everything it starts.
+   * - L5
+     - A drawn comparator's own offset could take the pre-offset below 20 mV.
+     - minor
+     - The threshold shift is 21 mV, on every finger of the inp side.
+     - row pre_offset on the extracted comparator at every corner.
+   * - L6
+     - The decision took 4.15 ns at ff_hot.
+     - minor
+     - Three recorded attempts on the schematic (best 4.03 ns) and three on the drawing (design
+       notes 3.2 and 8.7). Unmet on the extracted comparator (5.45, 4.92 and 6.30 ns) and pending;
+       every decision still ends within the 12.5 ns high phase and dec holds at every corner.
+     - row comp_decision at every corner.
+   * - L7
+     - The pump bench read five eighths of the step, and A_cal at 0.9 V.
+     - major
+     - The bench samples in idle cycles around groups of 16 requests, measures A_cal at the
+       corner's reservoir level and presets pumps at +/-D/2 (design note 6.2). The fine step stays
+       over the plan on the drawn pump (76 to 150 uV) and is pending after three attempts.
+     - pump step rows at D = 0 and at the held correction, every corner.
+   * - L8
+     - The CI budget left out fault copies and other configurations, the coarse step spread 4.7
+       over the corners, and a fault patched into a drawn schematic alone moves no extracted row.
+     - major
+     - CPU time of the whole CI run printed; coarse-step spread addressed with L3; the circuit
+       fault patches the schematic and the drawing together.
+     - ``.ci/run`` CPU line; the two faults of ``signoff/maziq_comp.toml`` (LVS, noise row).

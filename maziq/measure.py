@@ -70,3 +70,49 @@ def offset_from_count(count, cycles, sigma):
         count = int(math.copysign(cycles - 1, count))
     probability = (1 + count / cycles) / 2
     return sigma * NormalDist().inv_cdf(probability), bounded
+
+
+# ==============================================================================
+# Offset from sampled inputs and their decisions
+# ==============================================================================
+def decision_threshold(inputs, decisions):
+    """Input level that splits the decisions with the fewest on the wrong side.
+
+    A decision is a one when the input lies above the threshold. The split is
+    placed midway between two neighbouring sampled inputs; where several
+    splits leave equally few decisions on the wrong side, the middle one is
+    taken. Returns the threshold and the number of wrong-side decisions. A
+    window whose decisions all fall on one side of every split only bounds
+    the threshold, so it is refused.
+    """
+    if len(inputs) != len(decisions):
+        raise MeasurementError(f"{len(inputs)} inputs against {len(decisions)} decisions")
+    if len(inputs) < 2:
+        raise MeasurementError("too few decisions for a threshold")
+    pairs = []
+    for value, decision in zip(inputs, decisions):
+        if not math.isfinite(value):
+            raise MeasurementError(f"input {value} is not finite")
+        if decision not in (0, 1, True, False):
+            raise MeasurementError(f"decision {decision!r} is neither 0 nor 1")
+        pairs.append((float(value), int(decision)))
+    pairs.sort()
+
+    # wrong-side decisions for a split before position i: ones at or below it, zeros above it
+    zeros_above = sum(1 for _, decision in pairs if decision == 0)
+    ones_below = 0
+    wrong = [ones_below + zeros_above]
+    for _, decision in pairs:
+        if decision:
+            ones_below += 1
+        else:
+            zeros_above -= 1
+        wrong.append(ones_below + zeros_above)
+
+    fewest = min(wrong)
+    best = [index for index, count in enumerate(wrong) if count == fewest]
+    split = best[len(best) // 2]
+    if split == 0 or split == len(pairs):
+        raise MeasurementError("every decision lies on one side of the threshold, which is only bounded")
+    threshold = (pairs[split - 1][0] + pairs[split][0]) / 2
+    return threshold, fewest

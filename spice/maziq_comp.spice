@@ -23,21 +23,13 @@ XMI2 ap   inn  tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32
 
 * Diode loads set the common mode near VDD - 0.45 V, high enough to keep the
 * input pair saturated at ss_cold, and the cross-coupled pair raises the gain.
+* Keep the cross-coupled pair near 0.6 of the diodes. With the drawn wiring
+* on an and ap, 0.8 slowed the recovery from the latch kick past the low
+* phase and the next decision followed the last one.
 XMD1 an   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
 XMD2 ap   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
-XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.6 L=0.35 ad=0.46 as=0.46 pd=3.78 ps=3.78 nf=1 $ 0.8 of the diode, gain near 7 while evaluating
-XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.6 L=0.35 ad=0.46 as=0.46 pd=3.78 ps=3.78 nf=1 $ 0.8 of the diode
-
-* Gate capacitors slow the preamplifier pole, which narrows the noise
-* bandwidth and holds the calibration imbalance longer after release. The
-* pole must still settle the latch kickback within the low phase, so keep it
-* near 100 MHz at ff_hot.
-XMPN vss  an   vss  vss sky130_fd_pr__nfet_01v8 W=1.2 L=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ about 10 fF, inverted at every corner
-XMPP vss  ap   vss  vss sky130_fd_pr__nfet_01v8 W=1.2 L=1 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ matched to XMPN
-
-* wire load
-CWAN an vss 2f
-CWAP ap vss 2f
+XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ 0.6 of the diode
+XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ 0.6 of the diode
 
 * ==============================================================================
 * Calibration pair and its foot, low phase
@@ -55,14 +47,14 @@ XMS2 foot vbn  fsw  vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 
 XMF  fsw  clk_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
 
 * ==============================================================================
-* Latch input stage, 2.5 uA precharging, 12.5 uA evaluating
+* Latch input stage, 2.5 uA precharging, 22.5 uA evaluating
 * ==============================================================================
 
 * The falling latch output slews on the tail current before a detector
 * turns on, so the tail is raised only while evaluating.
 XMT3 ltail vbn vss  vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half copy, sets the precharge level
-XMT4 ltail vbn lsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
-XMT5 ltail vbn lsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ second copy, 10 uA boost
+XMT4 ltail vbn lsw  vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ double copy of the 5 uA bias diode
+XMT5 ltail vbn lsw  vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ second double copy, 20 uA boost
 XMTS lsw  clk_c vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
 XML3 outn ap   ltail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small kickback onto the preamplifier
 XML4 outp an   ltail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XML3
@@ -74,10 +66,6 @@ XML4 outp an   ltail vss sky130_fd_pr__nfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.
 XML1 outp outn vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ small for speed, level stays above 0.9 V at ss_cold
 XML2 outn outp vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XML1
 XMEQ outp clk_c outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ equalizer, narrow for latch speed, settles within the low phase
-
-* wire load
-CWP outp vss 2f
-CWN outn vss 2f
 
 * ==============================================================================
 * Clock inverter

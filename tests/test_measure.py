@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from maziq.measure import MeasurementError, offset_from_count, read_figures, whole_count
+from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, whole_count
 
 
 # known answers
@@ -87,3 +87,57 @@ def test_fractional_count_fails():
 def test_last_value_wins():
     figures = read_figures("a = 1\nnoise\nb = 2e-3\na = 3\n")
     assert figures == {"a": 3.0, "b": 2e-3}
+
+
+# ==============================================================================
+# Decision threshold
+# ==============================================================================
+def test_threshold_of_a_clean_split():
+    inputs = [-30e-6, -10e-6, 5e-6, 20e-6, 40e-6]
+    threshold, wrong = decision_threshold(inputs, [0, 0, 1, 1, 1])
+    assert threshold == pytest.approx(-2.5e-6)
+    assert wrong == 0
+
+
+def test_threshold_sign_follows_the_decisions():
+    inputs = [-30e-6, -10e-6, 5e-6, 20e-6, 40e-6]
+    high, _ = decision_threshold(inputs, [0, 0, 0, 1, 1])
+    low, _ = decision_threshold(inputs, [0, 1, 1, 1, 1])
+    assert high == pytest.approx(12.5e-6)
+    assert low == pytest.approx(-20e-6)
+
+
+def test_threshold_ignores_input_order():
+    inputs = [40e-6, -10e-6, 20e-6, -30e-6, 5e-6]
+    decisions = [1, 0, 1, 0, 0]
+    threshold, wrong = decision_threshold(inputs, decisions)
+    reverse, wrong_reverse = decision_threshold(inputs[::-1], decisions[::-1])
+    assert threshold == pytest.approx(12.5e-6) == reverse
+    assert wrong == wrong_reverse == 0
+
+
+def test_threshold_counts_wrong_side_decisions():
+    inputs = [-40e-6, -20e-6, -5e-6, 5e-6, 20e-6, 40e-6]
+    threshold, wrong = decision_threshold(inputs, [0, 1, 0, 1, 0, 1])
+    assert wrong == 2
+    assert -20e-6 < threshold < 20e-6
+
+
+def test_threshold_of_decisions_that_all_agree_fails():
+    with pytest.raises(MeasurementError):
+        decision_threshold([-1e-6, 0.0, 1e-6], [1, 1, 1])
+
+
+@pytest.mark.parametrize(
+    "inputs, decisions",
+    [
+        ([0.0, 1e-6], [0]),
+        ([], []),
+        ([0.0, float("nan")], [0, 1]),
+        ([0.0, 1e-6], [0, 2]),
+        ([0.0, 1e-6], [0, "1"]),
+    ],
+)
+def test_threshold_refuses_garbled_windows(inputs, decisions):
+    with pytest.raises(MeasurementError):
+        decision_threshold(inputs, decisions)

@@ -14,81 +14,141 @@ the comparator's offset in calibration windows that alternate with 200-cycle mea
       └─ VDDD (domain)                         maziq_bias ─ vbn,vbc,vpre ─ maziq_pump x 2 ◄─ maziq_detect ◄─ maziq_seq (RTL)
 ```
 
-| Block        | File                       | State                          |
-|--------------|----------------------------|--------------------------------|
-| maziq_sense  | spice/maziq_sense.spice    | first cut                      |
-| maziq_xmit   | spice/maziq_xmit.spice     | first cut                      |
-| maziq_comp   | spice/maziq_comp.spice     | first cut                      |
-| maziq_pump   | spice/maziq_pump.spice     | first cut                      |
-| maziq_bias   | spice/maziq_bias.spice     | first cut                      |
-| maziq_detect | spice/maziq_detect.spice   | first cut                      |
-| maziq_core   | spice/maziq_core.spice     | wiring                         |
-| maziq_seq    | rtl/maziq_seq.sv           | first cut, window test passes  |
+The blocks and their state are listed below.
+
+| Block        | File                       | State                                       |
+|--------------|----------------------------|---------------------------------------------|
+| maziq_sense  | spice/maziq_sense.spice    | schematic                                   |
+| maziq_xmit   | spice/maziq_xmit.spice     | schematic                                   |
+| maziq_comp   | spice/maziq_comp.spice     | drawn (layout/maziq_layout.py), extracted   |
+| maziq_pump   | spice/maziq_pump.spice     | drawn (layout/maziq_layout.py), extracted   |
+| maziq_bias   | spice/maziq_bias.spice     | schematic                                   |
+| maziq_detect | spice/maziq_detect.spice   | schematic                                   |
+| maziq_core   | spice/maziq_core.spice     | wiring                                      |
+| maziq_seq    | rtl/maziq_seq.sv           | first cut, window test passes               |
+
+The layout script draws the comparator, the pump and a core cell with the comparator between the
+two mirrored pumps (doc/layout_comp.png, doc/layout_pump.png, doc/layout_core.png). The core cell
+is for the picture and later work and is not simulated.
 
 ## 2. Results
 
-Every figure below comes from the schematic netlists (no layout is drawn yet). All of them were
-printed by one run of `.ci/run` (`signoff run signoff/maziq.toml`, which ended SIGNOFF OPEN), and
-`signoff sim signoff/maziq.toml BENCH --corner C` reprints any one of them. The transient benches
-inject the comparator's own .noise estimate at the sense input, as described in section 5.
+Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores (`signoff run` on
+the three configurations in `signoff/`). The rows of `signoff/maziq.toml` ran on the extracted
+netlists of the comparator and both pumps, drawn by `layout/maziq_layout.py`, with the sense
+element, input path, bias and detect blocks as schematics. `signoff sim signoff/maziq.toml BENCH
+--corner C` reprints any one of them. The transient benches inject the comparator's own .noise
+estimate at the sense input, as described in section 6. Sign-off labels the figures of the
+project's command benches "on the schematic" because it cannot see which netlist a command
+includes, and the comparator and pumps in them are the extracted ones.
 
-| Figure | tt | ss_cold | ff_hot | Limit |
-|--------|----|---------|--------|-------|
-| whole.count_split | 256 | 256 | 246 | >= 100 |
-| whole.sign_errors | 0 | 0 | 0 | <= 0 |
-| whole.disabled_change | 0 | 0 | 0 | <= 0 |
-| whole.power_uw | 74.9 | (57.8) | (114.2) | <= 110 at tt |
-| startup.settle_cycles | 139 (132 to 152) | 288 (216 to 348) | 122 (118 to 129) | <= 256 |
-| startup.offset_uv | 39 (16 to 99) | 16 (64 to 230) | 34 (5 to 85) | <= 300 |
-| startup.preset_level_v | 0.948 | 0.798 | 1.167 | |
-| preoffset.pre_offset_mv | 20.10 | 20.19 | 20.05 | >= 20 |
-| drift.drift_uv | | | 0.51 | <= 50 at ff_hot |
-| noise.vn_in_uv | 349 | 312 | 449 | <= 500 |
-| comp.a_cal | 0.33 | 0.32 | 0.34 | >= 0.2 |
-| comp.decision_ns | 3.55 | 3.14 | 4.15 | <= 4 |
-| comp.precharge_v | 1.40 | 1.02 | 1.76 | >= 0.4 |
-| comp.dec_holds | 1 | 1 | 1 | >= 1 |
+The locked rows are listed below.
 
-The startup figures give the nominal run and, in parentheses, the range over four mismatch
-samples. The power row holds at tt alone, so the other corners are printed for information. Two
-rows are unmet, settle at ss_cold and the decision time at ff_hot, and both stand with their
-reasons in `signoff/pending`, which CI prints with every other open row. The sequencer's window
-test (`make test-rtl`, RTL) passes its 800 checks. In that CI run the whole bench took 23 minutes
-a corner and the startup bench 8 to 15 minutes a sample on 8 cores.
+| Figure | tt | ss_cold | ff_hot | Limit | Netlist |
+|--------|----|---------|--------|-------|---------|
+| preoffset.pre_offset_mv | 21.84 | 21.48 | 22.88 | >= 20 | extracted comparator and pumps |
+| startup.settle_cycles | 119 | 197 | 115 | <= 256 | extracted comparator and pumps |
+| startup.offset_uv, nominal | 65.9 | 131.6 | 58.4 | <= 300 | extracted comparator and pumps |
+| startup.offset_uv, four samples | 19.2 to 97.2 | 0 to 54.6, and no figure at sample 4 | 0 to 178.1 | <= 300 | extracted comparator and pumps |
+| drift.drift_uv | | | 6.09 | <= 50 at ff_hot | extracted comparator and pumps |
+| whole.count_split | 250 | 256 | 212 | >= 100 | extracted comparator and pumps |
+| whole.sign_errors | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
+| whole.disabled_change | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
+| whole.power_uw | 90.4 | (91.3) | (133.8) | <= 110 at tt | extracted comparator and pumps |
+| noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
+
+The project's own rows are listed below.
+
+| Figure | tt | ss_cold | ff_hot | Limit | Netlist |
+|--------|----|---------|--------|-------|---------|
+| comp.a_cal | 0.307 | 0.316 | 0.317 | >= 0.2 | extracted comparator |
+| comp.decision_ns | 5.45 | 4.92 | 6.30 | <= 4 (unmet, pending) | extracted comparator |
+| comp.precharge_v | 1.40 | 1.01 | 1.77 | >= 0.4 | extracted comparator |
+| comp.dec_holds | 1 | 1 | 1 | >= 1 | extracted comparator |
+| modeshift.mode_shift_uv | 12.5 | 4.2 | 37.1 | <= 50 | extracted comparator |
+| pump.coarse_input_d0_uv | 508 | 392 | 570 | >= 150 | extracted comparator and pumps |
+| pump.coarse_input_held_uv | 485 | 384 | 551 | >= 150 | extracted comparator and pumps |
+| pump.fine_input_d0_uv | 107 | 76 | 141 | <= 40 (unmet, pending) | extracted comparator and pumps |
+| pump.fine_input_held_uv | 115 | 81 | 150 | <= 40 (unmet, pending) | extracted comparator and pumps |
+| maziq_comp: noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
+| maziq_pump: pump_cell.coarse_step_uv | 812 | 743 | 873 | 286 to 1440 | extracted pump |
+
+The power row holds at tt alone, so the other corners are printed for information. At ss_cold
+the offset of mismatch sample 4 has no figure: all 64 decisions of its first window were zeros,
+so its offset lies beyond the injected noise and the run fails. That row, the decision time, the
+fine step of the pumps and the CPU time stand with their reasons in `signoff/pending`, which CI
+prints with every other open row. The settling row is judged at the nominal sample; over the
+mismatch samples settling took 112 to 156 cycles at tt and ff_hot and 120 to 287 cycles at
+ss_cold. Both planted faults of `signoff/maziq_comp.toml` were caught (a crossed input-pair drain
+by LVS, a narrow input pair by the noise row at 644 to 784 uV). The crossings of architecture
+section 8 are recorded in design notes section 9.
+
+The drawn comparator is 26.0 x 42.5 um and the drawn pump 35.6 x 72.3 um, so the core cell is
+98.5 x 72.3 um, 12 um taller than the 60 um of the plan. In that run the startup bench took 8 to
+17 minutes a run and the whole bench 17 to 19 minutes a corner, and everything that `.ci/run`
+started used 275 CPU minutes (258 in a second clean-clone run on the next commit, whose figures were the same), over the 150 minutes of the plan (design note 5.10).
 
 ## 3. Tools
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45
-(d_cosim with Icarus), Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
+(d_cosim with Icarus), Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen
+(which `signoff` runs for DRC and LVS) and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
 line is `SIGNOFF PASS` is signed off. Python packages are installed into `build/venv` from
 `requirements.txt`.
 
 ## 4. Commands
 
-| Command      | What it does                                                   |
-|--------------|----------------------------------------------------------------|
-| `make whole` | Runs the whole-circuit bench at tt and prints its counts       |
-| `make test`  | Runs the Python and RTL tests, then `signoff run signoff/maziq.toml` |
+The make targets are listed below.
 
-## 5. Benches
+| Command       | What it does                                                          |
+|---------------|-----------------------------------------------------------------------|
+| `make layout` | Draws maziq_comp, maziq_pump and the core cell into build/layout      |
+| `make whole`  | Runs the whole-circuit bench at tt and prints its counts              |
+| `make test`   | Runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` |
 
-The transistor benches are ngspice decks in `benches/`. The comparator, noise, preoffset, xmit and
-pump benches are plain decks. The startup, drift and whole benches run the core with the sequencer
-in d_cosim (Icarus, `tb/maziq_bench_top.sv` in one of three tester modes) and are driven by
-`benches/transient.py`, which runs three decks at each corner and sample:
+`.ci/run` calls `make test`, prints each bench's time and the CPU time of everything that it
+started, and fails unless every configuration ends SIGNOFF PASS or OPEN. The crossings of
+architecture section 8 are run once outside CI with `signoff run crossings/maziq.toml`.
 
-1. `benches/noise.sp` gives the comparator's input-referred noise sigma from .noise.
-2. `benches/input_path.sp` gives the sampled response of the sense element and input filters to
-   one noise step of one cycle.
-3. The transient deck, with a seeded noise source that steps once a cycle in the domain current.
-   The source is the seeded sequence divided by that response, so the samples at the comparator
-   are the sequence itself, uncorrelated from cycle to cycle. The sequence is antiperiodic in half
-   a window, so every measurement window holds each noise value with its negative.
+## 5. Configurations
 
-The offset is converted from the first window's count C over N decisions as
-sigma Phi^-1((1 + C/N) / 2) (`maziq/measure.py`). A window whose decisions all agree only bounds
-the offset from below, so such a run prints no offset and fails. Each run prints the injected rms at the
-comparator input beside the estimate and fails when they differ by more than 10 %.
+The configurations in `signoff/` are listed below.
 
-The 20 mV pre-offset is added to the delvto of the input device on inp (startup, preoffset) and,
-in the drift bench, to each input device in turn.
+| Configuration          | Kind   | What it judges                                                  |
+|------------------------|--------|-----------------------------------------------------------------|
+| signoff/maziq.toml     | models | Every locked row and the project's own rows, on the extracted comparator and pumps where they are drawn |
+| signoff/maziq_comp.toml| analog | The drawn comparator: DRC, LVS, noise on its extraction, two planted faults |
+| signoff/maziq_pump.toml| analog | The drawn pump: DRC, LVS, coarse step on its extraction          |
+
+## 6. Benches
+
+The transistor benches are ngspice decks in `benches/`. The comparator, noise, xmit and pump
+benches are plain decks. The preoffset, modeshift, startup, drift and whole benches are command
+benches driven by `benches/transient.py`, which renders their decks with the sign-off header and
+netlist. The startup, drift and whole benches run the core with the sequencer in d_cosim (Icarus,
+`tb/maziq_bench_top.sv` in one of three tester modes) and each runs three decks at every corner
+and sample:
+
+1. `benches/noise.sp` gives the comparator's input-referred noise sigma from .noise, at the
+   balanced point (vcp - vcn at the correction that balances the latch).
+2. `benches/input_path.sp` gives the sampled response of the sense element and input filters,
+   loaded by the comparator, to one noise step of one cycle.
+3. The transient deck, with a seeded noise source in the domain current that steps on each clock
+   rise, just after the sampling instant. The source is the seeded sequence divided by that
+   response, so the samples at the comparator are the sequence itself. The sequence is
+   antiperiodic in 32 cycles, so any 64 consecutive samples hold each noise value with its
+   negative. Each run prints the injected rms at the comparator beside the estimate and fails when
+   they differ by more than 10 %, and prints the window mean and the rms error against the
+   intended sequence.
+
+The startup bench stops 64 cycles into the first measurement window. It reads the offset as the
+decision threshold on the noise values of that window (the split with the fewest decisions on the
+wrong side, `maziq/measure.py`), and prints the count's sigma Phi^-1((1 + C/N) / 2) beside it as a
+cross-check. The comparator's own threshold on its sampled inputs is printed apart, because the
+latch kick left at the sampling instant shifts the inputs in both modes (design notes 5.8).
+
+The pre-offset is a 21 mV threshold shift added to the delvto of every finger of the input pair on
+one side, found in the netlist by its nets (gate on inp, drain on an), so the shift is the same on
+the schematic and on an extracted comparator. The drift bench shifts each side in turn. The
+modeshift bench holds the correction that nulls the same shift and compares the comparator inputs
+while clamped and while connected to the filters, with the noise source off.
