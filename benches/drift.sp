@@ -17,7 +17,11 @@ aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d ne
 
 .control
 set num_threads=1
-save v(meter) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+* ngspice cuts the truncation tolerance trtol from 7 to 1 when a circuit holds
+* XSPICE devices. At 3 a coarse event stays within 1 % and a fine event within
+* 4 % of a run at reltol=1e-4, in 0.6 of the time (design note 5.12).
+set xtrtol=3
+save v(clk) v(dec) v(meter) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
 
 * pre-offset, added to each input finger's own corner and mismatch shift
 $SHIFT
@@ -27,7 +31,7 @@ tran 0.1n $TSTOP 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata $SIGNOFF_DIR/$RUN.dat v(meter) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+wrdata $SIGNOFF_DIR/$RUN.dat v(clk) v(dec) v(meter) v(finished) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
 .endc
 
 .end

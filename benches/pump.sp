@@ -29,7 +29,7 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * ==============================================================================
 * CLK rises at multiples of 25 ns. Requests move 0.5 ns after a CLK fall, as
 * the sequencer's do. Preset for 8 cycles, one idle cycle, 16 up requests, one
-* idle cycle, 16 down requests, one idle cycle, then 40 held cycles. Each
+* idle cycle, 16 down requests, one idle cycle, then 16 held cycles. Each
 * reservoir is sampled in the idle cycles, so every group is read whole.
 Vclk   clk_s  0      pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
 Vpre   pre_s  0      pwl(0 {vdd} 188n {vdd} 188.1n 0)
@@ -111,6 +111,8 @@ destroy op1
 * Bisection of the input that balances a calibration imbalance, read from the
 * latch outputs near the end of the first high phase, as in the comparator
 * bench. The chord of +/-80 mV spans the correction held after 20 mV.
+* Each trial's maximum step is 0.1 ns: at tt it gave the same 12 bisection
+* steps as 20 ps, at half the time (design note 6.3).
 let dcal = vector(2)
 let dcal[0] = 0.08
 let dcal[1] = -0.08
@@ -127,7 +129,7 @@ while idx < 2
     let midv = (lo + hi)/2
     alter vinp dc = vdd + const.midv/2
     alter vinn dc = vdd - const.midv/2
-    tran 20p 12n 0 20p
+    tran 20p 12n 0 100p
     let last = length(v(xcmp.outp)) - 1
     let dd = v(xcmp.outp)[last] - v(xcmp.outn)[last]
     if dd > 0
@@ -155,7 +157,7 @@ alter vplo dc = vres - held_d/2
 * Pump run
 * ==============================================================================
 save vcm vch vcl vfm vfh vfl vpre xpfm.high xpfm.low i(vbias) i(vdet) i(vpmp)
-tran 0.1n 2090n 0 0.5n
+tran 0.1n 1490n 0 0.5n
 
 meas tran cm0 find v(vcm) at=230n
 meas tran cm1 find v(vcm) at=655n
@@ -172,18 +174,18 @@ meas tran fm2 find v(vfm) at=1080n
 meas tran fh0 find v(vfh) at=230n
 meas tran fh1 find v(vfh) at=655n
 meas tran fh2 find v(vfh) at=1080n
-meas tran fh3 find v(vfh) at=2080n
+meas tran fh3 find v(vfh) at=1480n
 meas tran fl0 find v(vfl) at=230n
 meas tran fl1 find v(vfl) at=655n
 meas tran fl2 find v(vfl) at=1080n
-meas tran fl3 find v(vfl) at=2080n
+meas tran fl3 find v(vfl) at=1480n
 meas tran vpre_v find v(vpre) at=230n
 let span_now = v(xpfm.high) - v(xpfm.low)
 meas tran span_pumping_v min span_now from=238n to=1063n
 meas tran ib avg i(vbias) from=238n to=1063n
 meas tran id avg i(vdet) from=238n to=1063n
 meas tran ip avg i(vpmp) from=238n to=1063n
-meas tran ipidle avg i(vpmp) from=1080n to=2080n
+meas tran ipidle avg i(vpmp) from=1080n to=1480n
 
 * ==============================================================================
 * Figures
@@ -220,10 +222,10 @@ if fine_in_back gt fine_in_away
   let fine_in_held = fine_in_back
 end
 
-* Leakage drift over 40 held cycles, fine gear, scaled to the 200 cycles of a
+* Leakage drift over 16 held cycles, fine gear, scaled to the 200 cycles of a
 * window.
-let drift_hi = 5e6*(fh3 - fh2)
-let drift_lo = 5e6*(fl3 - fl2)
+let drift_hi = 12.5e6*(fh3 - fh2)
+let drift_lo = 12.5e6*(fl3 - fl2)
 let drift_in = const.a_cal*(drift_hi - drift_lo)
 
 * power, reference counted from VDD

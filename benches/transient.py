@@ -13,7 +13,7 @@ import numpy as np
 sys.path.insert(0, os.getcwd())
 
 from maziq.injection import paired_sequence, pwl_points, pwl_source, shape
-from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, require, whole_count
+from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, require, shim_reversal, unsafe_reversals, whole_count
 
 # ==============================================================================
 # Timing of the benches
@@ -49,24 +49,10 @@ COMMANDS = ["preoffset", "modeshift", *BENCHES]
 # ==============================================================================
 # Running ngspice
 # ==============================================================================
-REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
-REVERSAL_LIMIT = 100e-12   # the sequencer model's own output delay
+REVERSAL_MARGIN = 100e-12   # the sequencer model's own output delay
+SEQUENCER_INPUTS = ["v(clk)", "v(dec)"]
 
 
-def shim_reversal(line):
-    """Size of a time reversal that the Icarus shim reported and survived.
-
-    When ngspice rejects a step after the Verilog side has advanced, the shim
-    holds the Verilog side until the analog time catches up, and reports it
-    as an error although the run goes on. A reversal shorter than the
-    sequencer's output delay is returned as its size; anything else is a
-    real error.
-    """
-    match = REVERSAL.match(line.strip())
-    if not match:
-        return None
-    size = float(match.group(1)) - float(match.group(2))
-    return size if 0 < size < REVERSAL_LIMIT else None
 class Run:
     def __init__(self):
         self.root = os.getcwd()
@@ -80,6 +66,8 @@ class Run:
         seed = os.environ.get("SIGNOFF_SEED") or "0"
         self.seed = int(seed)
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.reversals = {}
+        self.judged = set()
 
     def render(self, path, **extra):
         with open(os.path.join(self.root, path)) as handle:
@@ -117,7 +105,7 @@ class Run:
         errors = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) and not shim_reversal(line)]
         reversals = [shim_reversal(line) for line in output.splitlines() if shim_reversal(line)]
         if reversals:
-            print(f"note: {name}: the Icarus shim caught up {len(reversals)} times after a rejected analog step, by {max(reversals) * 1e12:.0f} ps at most")
+            self.reversals[name] = reversals
         errors += [line for line in output.splitlines() if "Unable to open input file" in line or "mismatched XSPICE/co-simulator" in line]
         if result.returncode != 0 or errors:
             detail = errors[0] if errors else f"exit code {result.returncode}"
@@ -135,7 +123,29 @@ class Run:
         data = np.loadtxt(path, skiprows=1, ndmin=2)
         if data.shape[0] < 10:
             raise MeasurementError(f"{name} holds too few points")
-        return {column: data[:, index] for index, column in enumerate(names)}
+        table = {column: data[:, index] for index, column in enumerate(names)}
+        simulation = os.path.splitext(name)[0]
+        if simulation in self.reversals:
+            self.judge_reversals(simulation, table)
+        return table
+
+    def judge_reversals(self, simulation, table):
+        """Fail a run whose co-simulation went back across an input edge."""
+        reversals = self.reversals[simulation]
+        missing = [column for column in SEQUENCER_INPUTS if column not in table]
+        if missing:
+            raise MeasurementError(f"{simulation}: the Icarus shim reported time reversals and the run saved no {', '.join(missing)} to judge them")
+        inputs = [table[column] for column in SEQUENCER_INPUTS]
+        unsafe = unsafe_reversals(reversals, table["time"], inputs, self.vdd / 2, REVERSAL_MARGIN)
+        if unsafe:
+            ahead, back = unsafe[0]
+            raise MeasurementError(f"{simulation}: the co-simulation went back from {ahead:.6e} to {back:.6e} s across an edge of the sequencer's inputs")
+        largest = max(ahead - back for ahead, back in reversals)
+        print(f"note: {simulation}: the Icarus shim caught up {len(reversals)} times after a rejected analog step, by {largest * 1e12:.0f} ps at most, with no edge of clk or dec inside")
+        self.judged.add(simulation)
+
+    def unjudged(self):
+        return sorted(set(self.reversals) - self.judged)
 
 
 # ==============================================================================
@@ -475,6 +485,8 @@ def main():
         return 2
     run = Run()
     {"preoffset": preoffset, "modeshift": modeshift, "startup": startup, "drift": drift, "whole": whole}[sys.argv[1]](run)
+    if run.unjudged():
+        raise MeasurementError(f"time reversals of {', '.join(run.unjudged())} were not judged against the saved waveform")
     return 0
 
 

@@ -9,11 +9,6 @@ whole bench: MAZIQ core and sequencer from reset, +1 mV and -1 mV counts
 .include $ROOT/spice/maziq_core.spice
 .include $SIGNOFF_DIR/injection.inc
 
-* Device bypass skips the evaluation of a device whose terminals barely
-* moved. The counts at +/-1 mV do not need the microvolt decisions that the
-* startup bench does, so this bench takes the speed.
-.options bypass=1
-
 * 100 uA into the domain gives +1 mV across the 10 ohm element
 .param idomain = 100u
 .include $ROOT/benches/fixture.inc
@@ -23,13 +18,17 @@ aseq   [clk_d dec_d] [test_en_d cal_d gear_d up_d dn_d comp_en_d pre_d done_d ne
 
 .control
 set num_threads=1
-save v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
+* ngspice cuts the truncation tolerance trtol from 7 to 1 when a circuit holds
+* XSPICE devices. At 3 a coarse event stays within 1 % and a fine event within
+* 4 % of a run at reltol=1e-4, in 0.6 of the time (design note 5.12).
+set xtrtol=3
+save v(clk) v(dec) v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
 stop when v(finished) gt 0.9
 tran 0.1n $TSTOP 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata $SIGNOFF_DIR/whole.dat v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
+wrdata $SIGNOFF_DIR/whole.dat v(clk) v(dec) v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
 .endc
 
 .end

@@ -158,6 +158,37 @@ vpre then reached 0.952 V 0.85 us after TEST_EN and settled at 0.962 V, and the 
 from 9.4 uW to 11.7 uW (schematic, pump bench at tt). The startup bench prints the level at the
 release (preset_level_v).
 
+4.2 Replica chain held on while disabled
+----------------------------------------
+
+At ss_cold the vpre replica chain carries a few nA, and its enable switch was opened with the
+sensor, so the chain nodes and the follower gates started from ground at TEST_EN. vpre reached only
+0.66 V within the 32-cycle preset against about 0.80 V settled, and the reservoirs were released at
+0.64 V, where A_cal is about 0.13 (note 6.8). The pumps' own copies of the chain already stay on
+while the sensor is disabled, so the replica's enable switch now has its gate on ground as theirs
+do, and only the followers are switched. At ss_cold the reservoirs were then released at 0.770 V
+and the nominal run settled in 138 cycles against 197 (startup bench at ss_cold, extracted
+comparator and pumps, run folder build/signoff/st_ss4).
+
+4.3 Pass gate on vbn at ss_cold
+-------------------------------
+
+With the chain of 4.2 held on, the fourth mismatch sample at ss_cold still ended every decision of
+its first window at zero (offset above 1 mV). In calibration, with the comparator inputs clamped,
+the correction at which its decision turned over rose from 47.9 mV to 52.4 mV and then past 53.3 mV
+within 70 cycles, so the comparator itself was drifting. A rerun of the same deck that saved the
+bias nodes showed vbn at 0.69 V 20 cycles after TEST_EN, 0.76 V after 100 cycles and 0.79 V after
+200, against 0.81 V on the reference diode. vbn was passed to the tails through a minimum CMOS
+gate. At ss_cold both of its ends sit near 0.8 V with 1.62 V on the nfet gate, so the nfet is held
+near threshold by its body effect and the pfet by its own threshold, and the clock's kick through
+the tail gates held vbn low on a slow recovery. The lower reference diode now drives vbn directly,
+and the off switch pulls vbn to ground when disabled and takes the reference current. A deck of the
+bias and the extracted comparator alone at ss_cold, outside sign-off, then gave vbn within 0.1 mV
+of its final 0.809 V 0.4 us after enable, where the pass gate had left it at 0.783 V. The ss_cold
+startup runs with both changes gave offsets of 195 uV at the nominal sample and 14 to 293 uV over
+the four samples, and settled in 130 to 176 cycles (run folder build/signoff/b2_ss, base
+truncation tolerance).
+
 5. Benches
 ==========
 
@@ -308,16 +339,63 @@ met and stands in the pending list. The largest levers left are the cost of a cy
 switching edges and the co-simulation's rejected steps (26 % of the time points), and the pump
 bench's trip search, which simulates six pumps for every bisection step.
 
+Both levers were then taken (notes 5.12 and 6.3), and at ss_cold the mismatch samples settle in
+fewer cycles (notes 4.2 and 4.3). ``signoff run signoff/maziq.toml`` on 8 cores then took 8.7
+minutes and 55.4 CPU minutes (bash's ``times``), of which ngspice used 55.0 (process accounting).
+On this machine eight concurrent copies of one 60-cycle startup probe each used the same 22 s of
+CPU as one copy alone, and 24 copies on the 8 cores used 26 s each, so load cost little there.
+One startup run took 98 s at tt and 99 s at ss_cold with trtol 3, and 150 s at both with trtol 1,
+where the runs above had taken 274 s at tt beside one other run. These runs were on another machine
+than those above, and a part of the change may be the machine's.
+
 5.11 Time reversal in the Icarus shim
 -------------------------------------
 
 A startup run at ss_cold printed ``Error: time reversal (8.28862e-06->8.288546654e-06) in Icarus
-Shim VPI!`` once, finished every cycle of its tester and wrote all of its figures, and the runner
-failed it on the error line. ngspice had rejected an analog step after the Verilog side had
-advanced to its end, and the shim holds the Verilog side until the analog time catches up, 73 ps
-later here. The runner now passes such a line when the reversal is shorter than the sequencer
-model's own 100 ps output delay, prints a note with the count and the largest reversal, and still
-fails a run on any other error line or a longer reversal.
+Shim VPI!`` once, finished every cycle of its tester and wrote all of its figures. ngspice had
+rejected an analog step after the Verilog side had advanced to its end, and the shim holds the
+Verilog side until the analog time catches up, 73 ps later here. The runner first passed such a
+line when the reversal was shorter than the sequencer model's own 100 ps output delay. A later
+run at ss_cold (sample 2) went back 133 ps, 2 ns after a falling clock edge, and was failed by that
+rule although nothing reached the sequencer in the interval. The Verilog side loses nothing when
+neither of its inputs (clk and dec) changes between the time that ngspice went back to and the
+time the shim had reached. The runner therefore reads every reversal from the log, looks for a
+crossing of VDD/2 by clk or dec within the interval widened by the 100 ps delay on both sides in
+the saved waveform, and fails the run if it finds one, if the interval lies outside the waveform or
+if a simulation's reversals are never judged. It prints the count and the largest reversal
+otherwise. The check is maziq.measure.unsafe_reversals, with its own tests.
+
+5.12 Truncation tolerance with XSPICE devices
+---------------------------------------------
+
+ngspice sets trtol to 1, from its default of 7, in any circuit that holds XSPICE devices, and
+prints "Reducing trtol to 1 for xspice 'A' devices". The transient benches hold the bridges and the
+co-simulated sequencer, so every analog step was held to a seven times tighter truncation error.
+This is why the trtol=20 of note 5.10 changed nothing. The control variable xtrtol sets the value
+that is used instead. A 135-cycle probe of the startup deck at tt (outside sign-off, with
+sign-off's start-up file) was run at reltol=1e-3 with trtol 1, 2 and 3, and at reltol=1e-4 with
+trtol 1 as the reference. The error of each pump event in vcp - vcn against the reference is listed
+below, with the simulation time.
+
+============================ ===== ============ =========== ============
+Setting                      Time  Coarse event Fine event  Input sample
+============================ ===== ============ =========== ============
+reltol=1e-4, trtol 1         190 s reference    reference   reference
+reltol=1e-3, trtol 1         90 s  1.2 uV rms   0.8 uV rms  0.03 uV rms
+reltol=1e-3, trtol 2         66 s  4.3 uV rms   4.3 uV rms  0.03 uV rms
+reltol=1e-3, trtol 3         57 s  9.3 uV rms   11.4 uV rms 0.06 uV rms
+reltol=1e-3, trtol 1, bypass 77 s  1134 uV rms  665 uV rms  4.2 uV rms
+============================ ===== ============ =========== ============
+
+A coarse event moves vcp - vcn by about 1.6 mV and a fine event by about 310 uV, so trtol 3 keeps
+them within 0.6 % and 3.7 %. A 60-cycle probe at trtol 7 took 0.45 of the time and moved the coarse
+events by 74 uV rms (4.6 %), so 7 was not taken. Device bypass, which the whole bench had used,
+moved the pump events by about 1 mV rms, so no bench sets it. Every run left the sign-sign loop
+at a different dither point after its first differing decision (cycles 105 to 111). The startup,
+drift and whole decks set xtrtol=3. Full startup runs at tt (signoff sim, extracted comparator
+and pumps, with the replica chain of 4.2 but the pass gate of 4.3) gave settle 119 and 119 cycles
+and offsets of 49 and 16 uV at trtol 1 and 3, and at ss_cold 138 and 140 cycles and 304 uV at
+both. Between the two noise seeds of note 5.10 the offset moved by 51 and 85 uV.
 
 6. Pumps
 ========
@@ -344,8 +422,9 @@ measures A_cal with the comparator's trip search at the corner's vpre over a cho
 and presets one pump of each gear at vpre and two at vpre +/- D/2 with D = 20 mV / A_cal.
 
 The first version of this bench held the correction for 200 cycles and searched the trip point in
-16 steps, and at ss_cold it did not finish within the 30 minutes that sign-off allows. It now holds
-for 40 cycles, scales the leakage drift to 200, and searches in 12 steps.
+16 steps, and at ss_cold it did not finish within the 30 minutes that sign-off allows. It then held
+for 40 cycles and searched in 12 steps. It now holds for 16 cycles and scales the leakage drift to
+200, because no row reads that drift (the drift row comes from the drift bench).
 
 6.3 Integration tolerance and pump charge
 -----------------------------------------
@@ -353,7 +432,10 @@ for 40 cycles, scales the leakage drift to 200, and searches in 12 steps.
 Run at reltol=1e-3 with the 0.5 ns maximum step, the pump bench at tt gave a fine down step of
 137 uV per reservoir, against 78 uV at reltol=1e-4. The coarse step moved by 4 %. The pump bench
 therefore sets reltol=1e-4 in its own deck, and a bench that reads the fine gear at reltol=1e-3
-must be checked against 1e-4.
+must be checked against 1e-4 (note 5.12 does so for the startup deck). The trials of the bench's
+trip search ran at a 20 ps maximum step. A copy of the deck at tt, outside sign-off, gave the same
+12 bisection steps and A_cal (0.316772) at a 0.1 ns maximum step in 28 s against 58 s, and 0.316162
+at 0.25 ns, so the trials now run at 0.1 ns.
 
 6.4 Hold switches at ss_cold
 ----------------------------
@@ -455,7 +537,8 @@ sign-off, gave 0.63 V after 800 ns with these pumps and 0.66 V with the first on
 level is about 0.12, so the pumps held 162 mV, and settling took 229 cycles with 164 coarse
 events of 0.99 mV between vcp and vcn (startup bench at ss_cold, schematic pumps). On the drawn pumps and
 comparator the same bench released the reservoirs at 0.637 V, held 167.6 mV and settled in 197
-cycles (run folder build/signoff/me_x8, extracted). The slow start of the replica is still open.
+cycles (run folder build/signoff/me_x8, extracted). The replica's chain now stays on while the
+sensor is disabled (note 4.2).
 
 7. Pump layout
 ==============
@@ -819,14 +902,16 @@ comp.precharge_v          >= 0.4 V   1.194      1.411      1.010          1.769
 noise.vn_in_uv            <= 500 uV  490.5      489.4      361.7          490.9
 xmit.corner_mhz           1 to 4 MHz 1.24       1.29       1.64           1.10
 xmit.bypass_ohm           <= 5 ohm   3.49       2.84       3.48           2.37
-pump.a_cal                           0.307      0.330      0.294          0.336
-pump.coarse_input_d0_uv   >= 150 uV  408        486        364            630
-pump.coarse_input_held_uv >= 150 uV  396        466        355            609
-pump.fine_input_d0_uv     <= 40 uV   98.2       110        80.2           129
-pump.fine_input_held_uv   <= 40 uV   105        118        86.4           137
+pump.a_cal                           0.305      0.331      0.292          0.337
+pump.coarse_input_d0_uv   >= 150 uV  406        487        362            632
+pump.coarse_input_held_uv >= 150 uV  394        466        353            610
+pump.fine_input_d0_uv     <= 40 uV   97.7       110        79.9           130
+pump.fine_input_held_uv   <= 40 uV   105        118        86.1           138
 ========================= ========== ========== ========== ============== ==============
 
-The comparator, noise and xmit figures come from run folder build/signoff/crossings_a, the pump
-figures from build/signoff/crossings_b. Every block works at every crossing. The decision time and
+The figures come from run folders build/signoff/crossings_comp, crossings_noise, crossings_xmit
+and crossings_pump, one for each bench, run with the bias of notes 4.2 and 4.3. The comparator,
+noise and xmit figures equal those of the first crossings run, made before those bias changes, and
+the pump figures moved by 2 % at most. Every block works at every crossing. The decision time and
 the fine step miss their rows there as they do at the locked corners, and stay pending. The noise comes within 10 uV of its row at three crossings, as it
 does at ff_hot.

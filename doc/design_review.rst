@@ -188,7 +188,7 @@ the fix and the run that now covers each.
      - major
      - reltol=1e-3 and KLU in the transient benches, startup stopped 64 cycles into the window, the
        disabled check folded into the whole bench's second window, the mode shift on a short bench
-       (5.10).
+       (5.10), trtol 3 with the XSPICE devices (5.12) and a shorter pump bench (6.2, 6.3).
      - ``.ci/run`` prints the CPU time of everything it starts.
    * - L5
      - A drawn comparator's own offset could take the pre-offset below 20 mV.
@@ -216,3 +216,23 @@ the fix and the run that now covers each.
      - CPU time of the whole CI run printed; coarse-step spread addressed with L3; the circuit
        fault patches the schematic and the drawing together.
      - ``.ci/run`` CPU line; the two faults of ``signoff/maziq_comp.toml`` (LVS, noise row).
+   * - L9
+     - At ss_cold the fourth mismatch sample ended its first window with every decision zero,
+       and the correction at which the comparator turned over kept rising during calibration.
+     - major
+     - The vpre replica chain stays on while disabled, and the reference diode drives vbn without
+       the pass gate that sat near its threshold at ss_cold (design notes 4.2 and 4.3).
+     - row offset at every corner and sample; row settle at every corner.
+   * - L10
+     - A time reversal of 133 ps in the Icarus shim failed a run by the 100 ps rule although no
+       input of the sequencer changed inside it.
+     - minor
+     - Each reversal is judged against the saved clk and dec, widened by the model's 100 ps
+       delay, and a run fails on one that crosses an edge (design note 5.11).
+     - tests/test_measure.py; every startup, drift and whole run.
+   * - L11
+     - ngspice held every transient bench to trtol 1 because the circuit holds XSPICE devices.
+     - minor
+     - xtrtol=3 in the startup, drift and whole decks, checked against a run at reltol=1e-4
+       (design note 5.12); the whole bench no longer sets device bypass.
+     - ``.ci/run`` CPU line.

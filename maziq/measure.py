@@ -116,3 +116,56 @@ def decision_threshold(inputs, decisions):
         raise MeasurementError("every decision lies on one side of the threshold, which is only bounded")
     threshold = (pairs[split - 1][0] + pairs[split][0]) / 2
     return threshold, fewest
+
+
+# ==============================================================================
+# Time reversals of the sequencer's co-simulation
+# ==============================================================================
+REVERSAL = re.compile(r"^Error: time reversal \(([-+0-9.eE]+)->([-+0-9.eE]+)\) in Icarus Shim VPI!$")
+
+
+def shim_reversal(line):
+    """The (ahead, back) times of a time reversal that the Icarus shim reported.
+
+    When ngspice rejects a step after the Verilog side has advanced to its
+    end, the shim holds the Verilog side until the analog time catches up and
+    reports it as an error, although the run goes on. Returns None for any
+    other line.
+    """
+    match = REVERSAL.match(line.strip())
+    if not match:
+        return None
+    ahead, back = float(match.group(1)), float(match.group(2))
+    if not ahead > back:
+        raise MeasurementError(f"a time reversal that does not go back: {line.strip()}")
+    return ahead, back
+
+
+def crossing_times(time, values, level):
+    """Times at which a sampled waveform crosses a level, either way."""
+    found = []
+    for index in range(1, len(time)):
+        before, after = values[index - 1] - level, values[index] - level
+        if (before < 0) != (after < 0):
+            share = before / (before - after)
+            found.append(time[index - 1] + share * (time[index] - time[index - 1]))
+    return found
+
+
+def unsafe_reversals(reversals, time, inputs, level, margin):
+    """Reversals during which an input of the sequencer changed.
+
+    The Verilog side cannot go back, so a reversal is exact only when none of
+    its inputs crossed the bridge threshold between the time it was taken
+    back to and the time it had reached. The interval is widened by margin on
+    both sides (the model's output delay). A reversal outside the saved
+    waveform cannot be judged and counts as unsafe.
+    """
+    edges = sorted(edge for values in inputs for edge in crossing_times(time, values, level))
+    unsafe = []
+    for ahead, back in reversals:
+        if back < time[0] or ahead > time[-1]:
+            unsafe.append((ahead, back))
+        elif any(back - margin <= edge <= ahead + margin for edge in edges):
+            unsafe.append((ahead, back))
+    return unsafe

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, whole_count
+from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, shim_reversal, unsafe_reversals, whole_count
 
 
 # known answers
@@ -141,3 +141,34 @@ def test_threshold_of_decisions_that_all_agree_fails():
 def test_threshold_refuses_garbled_windows(inputs, decisions):
     with pytest.raises(MeasurementError):
         decision_threshold(inputs, decisions)
+
+
+# time reversals of the co-simulation
+def test_reversal_line_is_read():
+    line = "Error: time reversal (7.139619e-06->7.139486474e-06) in Icarus Shim VPI!"
+    ahead, back = shim_reversal(line)
+    assert ahead == pytest.approx(7.139619e-06)
+    assert ahead - back == pytest.approx(132.5e-12, rel=1e-3)
+    assert shim_reversal("Error: something else") is None
+
+
+def test_reversal_forward_is_an_error():
+    with pytest.raises(MeasurementError):
+        shim_reversal("Error: time reversal (1e-06->2e-06) in Icarus Shim VPI!")
+
+
+def test_reversal_with_a_clock_edge_inside_is_unsafe():
+    # clock rising at 10 ns through 0.9 V; a reversal from 10.05 back to 9.9 ns holds it
+    time = [0.0, 9.95e-9, 10.05e-9, 20e-9]
+    clock = [0.0, 0.0, 1.8, 1.8]
+    quiet = [0.0, 0.0, 0.0, 0.0]
+    assert unsafe_reversals([(10.05e-9, 9.9e-9)], time, [clock, quiet], 0.9, 100e-12) == [(10.05e-9, 9.9e-9)]
+    # the same reversal 5 ns later crosses no edge
+    assert unsafe_reversals([(15.05e-9, 14.9e-9)], time, [clock, quiet], 0.9, 100e-12) == []
+    # an edge just outside the interval, within the margin, still counts
+    assert unsafe_reversals([(9.96e-9, 9.9e-9)], time, [clock], 0.9, 100e-12) == [(9.96e-9, 9.9e-9)]
+
+
+def test_reversal_outside_the_waveform_is_unsafe():
+    time = [0.0, 10e-9]
+    assert unsafe_reversals([(12e-9, 11e-9)], time, [[0.0, 0.0]], 0.9, 100e-12) == [(12e-9, 11e-9)]
