@@ -33,7 +33,7 @@ is for the picture and later work and is not simulated.
 
 ## 2. Results
 
-Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores (`signoff run` on
+Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores, at commit 00f6d38 (`signoff run` on
 the three configurations in `signoff/`). The rows of `signoff/maziq.toml` ran on the extracted
 netlists of the comparator and both pumps, drawn by `layout/maziq_layout.py`, with the sense
 element, input path, bias and detect blocks as schematics. `signoff sim signoff/maziq.toml BENCH
@@ -46,15 +46,15 @@ The locked rows are listed below.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Netlist |
 |--------|----|---------|--------|-------|---------|
-| preoffset.pre_offset_mv | 21.84 | 21.48 | 22.88 | >= 20 | extracted comparator and pumps |
-| startup.settle_cycles | 119 | 197 | 115 | <= 256 | extracted comparator and pumps |
-| startup.offset_uv, nominal | 65.9 | 131.6 | 58.4 | <= 300 | extracted comparator and pumps |
-| startup.offset_uv, four samples | 19.2 to 97.2 | 0 to 54.6, and no figure at sample 4 | 0 to 178.1 | <= 300 | extracted comparator and pumps |
-| drift.drift_uv | | | 6.09 | <= 50 at ff_hot | extracted comparator and pumps |
-| whole.count_split | 250 | 256 | 212 | >= 100 | extracted comparator and pumps |
+| preoffset.pre_offset_mv | 21.94 | 21.48 | 22.88 | >= 20 | extracted comparator and pumps |
+| startup.settle_cycles | 119 | 139 | 115 | <= 256 | extracted comparator and pumps |
+| startup.offset_uv, nominal | 65.9 | 0 | 58.4 | <= 300 | extracted comparator and pumps |
+| startup.offset_uv, four samples | 62.8 to 136.1 | 0 to 293.3 | 19.0 to 178.1 | <= 300 | extracted comparator and pumps |
+| drift.drift_uv | | | 5.26 | <= 50 at ff_hot | extracted comparator and pumps |
+| whole.count_split | 248 | 254 | 236 | >= 100 | extracted comparator and pumps |
 | whole.sign_errors | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
 | whole.disabled_change | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
-| whole.power_uw | 90.4 | (91.3) | (133.8) | <= 110 at tt | extracted comparator and pumps |
+| whole.power_uw | 90.2 | (65.9) | (132.5) | <= 110 at tt | extracted comparator and pumps |
 | noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
 
 The project's own rows are listed below.
@@ -65,28 +65,27 @@ The project's own rows are listed below.
 | comp.decision_ns | 5.45 | 4.92 | 6.30 | <= 4 (unmet, pending) | extracted comparator |
 | comp.precharge_v | 1.40 | 1.01 | 1.77 | >= 0.4 | extracted comparator |
 | comp.dec_holds | 1 | 1 | 1 | >= 1 | extracted comparator |
-| modeshift.mode_shift_uv | 12.5 | 4.2 | 37.1 | <= 50 | extracted comparator |
-| pump.coarse_input_d0_uv | 508 | 392 | 570 | >= 150 | extracted comparator and pumps |
-| pump.coarse_input_held_uv | 485 | 384 | 551 | >= 150 | extracted comparator and pumps |
-| pump.fine_input_d0_uv | 107 | 76 | 141 | <= 40 (unmet, pending) | extracted comparator and pumps |
-| pump.fine_input_held_uv | 115 | 81 | 150 | <= 40 (unmet, pending) | extracted comparator and pumps |
+| modeshift.mode_shift_uv | 12.5 | 4.2 | 37.2 | <= 50 | extracted comparator |
+| pump.coarse_input_d0_uv | 509 | 388 | 571 | >= 150 | extracted comparator and pumps |
+| pump.coarse_input_held_uv | 487 | 381 | 551 | >= 150 | extracted comparator and pumps |
+| pump.fine_input_d0_uv | 107 | 75 | 141 | <= 40 (unmet, pending) | extracted comparator and pumps |
+| pump.fine_input_held_uv | 116 | 81 | 150 | <= 40 (unmet, pending) | extracted comparator and pumps |
 | maziq_comp: noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
 | maziq_pump: pump_cell.coarse_step_uv | 812 | 743 | 873 | 286 to 1440 | extracted pump |
 
-The power row holds at tt alone, so the other corners are printed for information. At ss_cold
-the offset of mismatch sample 4 has no figure: all 64 decisions of its first window were zeros,
-so its offset lies beyond the injected noise and the run fails. That row, the decision time, the
-fine step of the pumps and the CPU time stand with their reasons in `signoff/pending`, which CI
-prints with every other open row. The settling row is judged at the nominal sample; over the
-mismatch samples settling took 112 to 156 cycles at tt and ff_hot and 120 to 287 cycles at
-ss_cold. Both planted faults of `signoff/maziq_comp.toml` were caught (a crossed input-pair drain
-by LVS, a narrow input pair by the noise row at 644 to 784 uV). The crossings of architecture
-section 8 are recorded in design notes section 9.
+The power row holds at tt alone, so the other corners are printed for information. The decision
+time and the fine step of the pumps stand with their reasons in `signoff/pending`, which CI prints
+with every other open row. The settling row is judged at the nominal sample; over the mismatch
+samples settling took 112 to 141 cycles at tt, 130 to 176 at ss_cold and 105 to 187 at ff_hot.
+Both planted faults of `signoff/maziq_comp.toml` were caught (a crossed input-pair drain by LVS, a
+narrow input pair by the noise row). The crossings of architecture section 8 are recorded in
+design notes section 9.
 
 The drawn comparator is 26.0 x 42.5 um and the drawn pump 35.6 x 72.3 um, so the core cell is
-98.5 x 72.3 um, 12 um taller than the 60 um of the plan. In that run the startup bench took 8 to
-17 minutes a run and the whole bench 17 to 19 minutes a corner, and everything that `.ci/run`
-started used 275 CPU minutes (258 in a second clean-clone run on the next commit, whose figures were the same), over the 150 minutes of the plan (design note 5.10).
+98.5 x 72.3 um, 12 um taller than the 60 um of the plan. In that run `.ci/run` took 9.2 minutes on
+8 cores, a startup run took 89 to 116 s and the whole bench 272 to 326 s a corner, and everything
+that `.ci/run` started used 54 CPU minutes, within the 150 minutes of the plan (design notes 5.10
+and 5.12).
 
 ## 3. Tools
 
