@@ -6,7 +6,7 @@ PYTHON  ?= build/venv/bin/python
 IVERILOG = iverilog -g2012
 VVP      = build/vvp
 
-.PHONY: all sim layout test test-python test-rtl whole signoff clean
+.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots clean
 
 all: sim
 
@@ -72,6 +72,18 @@ test: sim layout test-python test-rtl
 # ==============================================================================
 whole: sim build/venv/bin/python
 	signoff sim signoff/maziq.toml whole --corner tt
+
+# ==============================================================================
+# Recorded runs outside CI
+# ==============================================================================
+# Model sweeps in the thesis's setting, written to doc/ as CSV and PNG
+sweeps: build/venv/bin/python
+	$(PYTHON) benches/sweeps.py --output doc
+
+# Datasheet curves from the spec folder of a sign-off run of signoff/maziq.toml
+RUNS ?= build/signoff/maziq/spec
+plots: build/venv/bin/python
+	$(PYTHON) benches/plots.py --runs $(RUNS) --output doc
 
 clean:
 	rm -rf build

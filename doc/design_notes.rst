@@ -21,7 +21,7 @@ A single 1200 um pfet_01v8 failed with "could not find a valid modelname", becau
 the total width and the widest bin ends near 1 mm. The bypass is four repeated 300 um devices.
 
 1.3 Latch kick at the sampling instant
--------------------------------------
+--------------------------------------
 
 On the drawn comparator, the mode-shift bench (noise off, the 21 mV pre-offset held nulled) read
 -498 uV at the comparator inputs while clamped and -555 uV while connected to the filters, a shift
@@ -283,7 +283,7 @@ where the count gave zero. The comparator's own threshold is printed as
 comparator_threshold_uv.
 
 5.9 Noise estimate at the balanced point
----------------------------------------
+----------------------------------------
 
 The noise bench held vcp = vcn = 0.9 V, so with mismatch the latch sat off balance at the .noise
 operating point, and at ss_cold two of four samples gave 533 and 537 uV. The bench now takes
@@ -915,3 +915,94 @@ noise and xmit figures equal those of the first crossings run, made before those
 the pump figures moved by 2 % at most. Every block works at every crossing. The decision time and
 the fine step miss their rows there as they do at the locked corners, and stay pending. The noise comes within 10 uV of its row at three crossings, as it
 does at ff_hot.
+
+10. Sequencer and model
+=======================
+
+10.1 Count path and lock test
+-----------------------------
+
+The first flow run closed setup only after ABC mapped the adders and aimed at 8 ns, and the path
+ran from dec through the window's next value and the 24-bit sum into the count. dec arrives up to
+6.30 ns after the rising edge (extracted comparator at ff_hot), so the falling edge leaves about
+6 ns for that path. The window now joins the count one edge later, from the registered window, on
+the first edge of the next calibration window, and no path runs from dec into the count. The lock
+test counts the reversals already held from registers, and dec only gates the result. With dec's
+input delay at 7 ns the stock flow closed at the platform's own ABC settings, with 0.31 ns of setup
+slack (slow corner, the path from the mode register to comp_en under its 10 ns output budget) and
+0.10 ns of hold slack (fast corner), and no routing violation (``flow`` bench, run folder
+/tmp/flow_c, outside sign-off).
+
+10.2 SCAN_EN synchroniser
+-------------------------
+
+SCAN_EN fed about 30 flops directly, although the plan passes it through a two-flop synchroniser
+as it does TEST_EN (case R7 of the plan's review). It now has one. Counted from the first falling
+edge after SCAN_EN rises, the first shift is on the third falling edge, so SCAN_OUT holds bit 23
+until then and a reader samples SCAN_OUT on rising edges 3 to 26 with SCAN_EN held high for 24
+falling edges. SCAN_IN is sampled on the same shift edges. The tester of the transistor benches,
+the window test and the cocotb bench read the count that way, and the Python class follows the
+RTL register by register.
+
+10.3 First fine window
+----------------------
+
+The behavioural model runs calibration with the comparator's noise present. With the 64-cycle
+first fine window of the plan, its start-up offset over 3210 seeded start-ups (magnitude of the mean plus 3 sigma)
+was 358 uV at tt, 316 uV at ss_cold and 412 uV at ff_hot against the 300 uV of the offset row
+(``model`` bench, run folders build/signoff/model_h_tt_final, model_h_ss_cold_final and
+model_h_ff_hot_final). The cause is the fine step, which is 75 to 141 uV at the input on the drawn
+pump against the plan's 10 to 40 uV (pending rows pump_fine_d0 and pump_fine_held). The model was
+then run from the same block parameters with other first windows, outside sign-off, as listed
+below (offset in uV, settling mean in cycles).
+
+============================== ============ ============ ============ ==============
+First window, cycles at M = 1  tt           ss_cold      ff_hot       Settling at tt
+============================== ============ ============ ============ ==============
+64, 32 (plan)                  358          316          412          117
+64, 16                         291          265          328          117
+80, 16                         247          219          288          133
+96, 16                         228          195          268          149
+96, 32                         236          215          279          149
+128, 32                        215                       269          181
+============================== ============ ============ ============ ==============
+
+The first window is now 96 cycles, the first 32 at one request per decision, which keeps the reach
+of the M = 1 stretch for a residual of up to 32 fine events. Settling on transistors grows by 32
+cycles: the worst startup run of the clean-clone CI run at commit 00f6d38, ff_hot sample 2 at 187
+cycles, would take about 219 against the 256 of the settle row.
+
+10.4 Model parameters and splits
+--------------------------------
+
+The model takes every parameter from block simulations at its corner and sample: the comparator
+noise at the balanced point (noise deck), A_cal, both gears' up and down steps at three reservoir
+levels and the leakage of the held correction (pump deck), k_ps (benches/model_kps.sp, the trip
+at VDD +/-50 mV with the correction held) and the input path's sampled response to VDD with
+100 pF on VDDD (benches/model_path.sp). The steps are fitted as moves toward a source level, so
+that each event moves a reservoir by a fixed share of its distance from that level. In this
+circuit the calibration pair's drain sits on the input pair's drain on the same side, so vcp acts
+like inp and the comparator decides one with probability Phi((v_in + v_os + A_cal (vcp - vcn) +
+v_supply) / sigma).
+
+Each seed's 5243 measurement windows are run as 107 segments of 49 windows, each with its own
+start-up, side by side over 30 seeds. At tt one unbroken 30-seed run gave a resolution of 3.05 uV
+and a count sigma of 2001, against 3.30 to 3.44 uV and 2165 to 2258 for the split runs, within the
+scatter of a 30-seed spread, and the window-to-window correlation of the residual was about 0.001
+at lag 1. The behavioural part of one model run takes about 15 s of CPU and the whole bench about
+2 minutes.
+
+The command-line mode follows the thesis's own setting (Section 7.7, Table I). Its output offsets
+agree with Table I within 0.6 to 4 % wherever the up and down steps differ. Its gains are 1.15 to
+2.9 times below Table I's and follow the thesis's own Eq. 4.5, and Table I's gain does not scale as
+1 / sigma, so the table's gain column was not reproduced. The 1 uV pump case of Table I cannot null
+a 37 mV offset in 1000 initial cycles as stated, and the model gives +35632 counts there against
+-92.
+
+10.5 Noise and comparator benches' bias
+---------------------------------------
+
+The noise and comparator decks bias the comparator from a copy of the reference diodes in the
+deck, not from maziq_bias. A change in maziq_bias therefore moves A_cal and the pump figures of
+the pump deck but not the .noise estimate. This is left as it is and noted here, because the
+model's noise comes from the noise deck.

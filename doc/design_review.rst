@@ -32,21 +32,23 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
        pre-offset as a threshold shift inside the comparator.
      - Pump step rows at D = 0 and at the held correction of both signs at every corner
        (``pump`` bench, which measures A_cal at the corner's reservoir level), startup with the
-       shift at every corner and mismatch sample on the drawn comparator and pumps, model offset
-       (*later*).
+       shift at every corner and mismatch sample on the drawn comparator and pumps, row
+       model_offset with both gears' up and down steps at the reservoir level.
    * - R3
      - A diode reducer sets the gear ratio, which then spreads by 2.7 over the corners.
      - major
      - The gear capacitor on the transfer node sets the coarse step, the diodes only trim levels.
      - Coarse-step minimum and fine-step maximum rows at every corner (``pump`` bench), the
-       in-situ coarse step printed by startup (coarse_step_input_uv), model.resolution_uv at every
-       corner (*later*).
+       in-situ coarse step printed by startup (coarse_step_input_uv), row resolution
+       (``model`` bench, both gears' steps from the pump deck at the corner, every corner and three
+       mismatch samples).
    * - R4
      - Calibration on transistors runs without noise, and C/G reads a 300 uV offset as 267 uV.
      - major
      - Offset converted as sigma Phi^-1((1 + C/N) / 2).
      - ``tests/test_measure.py`` known answers (factor of 2, sign, garbled and missing counts),
-       used by the startup bench; model offset (*later*).
+       used by the startup bench; row model_offset (``model`` bench, comparator noise present
+       during calibration, every corner); ``tests/test_model.py`` CDF slopes.
    * - R5
      - An output NAND latch sees both inputs active during precharge, so every cycle reads as one.
      - major
@@ -60,9 +62,11 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
    * - R7
      - A TEST_EN or SCAN_EN change near a window edge leaves a partial window in the count.
      - major
-     - TEST_EN synchronizer, and a window register added to the count only for whole windows.
-     - ``tb/seq_window_tb.sv`` steps the TEST_EN fall and the SCAN_EN rise through every cycle of a
-       window; whole drops TEST_EN in mid-window.
+     - TEST_EN and SCAN_EN synchronisers, and a window register added to the count only for whole
+       windows.
+     - ``tb/seq_window_tb.sv`` and the cocotb bench (``logic`` bench, row logic_bench) step the
+       TEST_EN fall and the SCAN_EN rise through every cycle of a window; whole drops TEST_EN in
+       mid-window.
    * - R8
      - The reservoirs start near VSS when released with the comparator clock, and settling fails.
      - major
@@ -73,7 +77,8 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - VDD noise against the domain's 100 pF on VDDD becomes a differential drop.
      - major
      - 100 pF assumed on VDDD, filter corner 1 to 4 MHz, filters track in every mode.
-     - model.resolution_uv with the path (*later*).
+     - row resolution, with the input path's sampled response to VDD from ``benches/model_path.sp``
+       and 10 mV rms of supply noise.
    * - R10
      - The offset budget left out the window residual and the count estimate.
      - major
@@ -89,12 +94,13 @@ covers it. A run marked *later* is not built yet and stands in ``signoff/pending
      - A calibration pair whose Vgs follows VDD couples supply noise through the held correction.
      - major
      - Reservoirs and calibration pair referenced to VSS, cascoded tail.
-     - model.resolution_uv with simulated k_ps (*later*).
+     - row resolution, with k_ps from ``benches/model_kps.sp`` (comparator trip at VDD +/-50 mV with
+       the correction held).
    * - R13
      - Drift was budgeted as random when it is a mean that cancels in a step.
      - minor
      - Budget corrected.
-     - model.resolution_uv with drift (*later*).
+     - row resolution, with the held correction's leakage from the pump deck at the corner.
 
 2. Second review of the plan
 ============================
@@ -114,14 +120,16 @@ below.
      - Counting settling only to the first reversal hides a start-up of 280 to 405 cycles, since a
        200-cycle fine window follows lock.
      - fixed
-     - The first fine window is 64 cycles, its first 32 at one request per decision. Settling is
+     - The first fine window is 96 cycles, its first 32 at one request per decision. Settling is
        counted from the end of the preset to DONE by the tester in ``tb/maziq_bench_top.sv``, and
        the startup bench prints it with the 20 mV pre-offset applied.
    * - S2
      - Calibration without noise hides a fine-gear residual near 88 uV rms.
-     - partly fixed, model *later*
-     - The first fine window starts at M = 1. The model's 3-sigma offset with noise during
-       calibration is to be gated when the model is built.
+     - fixed
+     - The first fine window starts at M = 1. The model's start-up offset with noise during
+       calibration (magnitude of the mean plus 3 sigma over 3210 seeded start-ups) gets row model_offset of 300 uV
+       at every corner. It read 358, 316 and 412 uV with a 64-cycle first fine window, so the
+       window is 96 cycles (design note 10.3).
    * - S3
      - A drift bench that locks with vcp near vcn sees no differential leakage.
      - fixed
@@ -131,9 +139,10 @@ below.
    * - S4
      - A synchronized SCAN_EN delays shifting, so a 24-clock readout returns a quarter of the count.
      - fixed
-     - SCAN_EN is synchronous to CLK. The first falling edge that sees it high shifts, so SCAN_OUT
-       shows bit 23 on the first rising edge and bit 0 on the 24th. The tester and the window test
-       read it that way.
+     - SCAN_EN passes through a two-flop synchroniser, as TEST_EN does (R7). The first shift is on
+       the third falling edge after SCAN_EN rises, so SCAN_OUT shows bit 23 on rising edges 1 to 3
+       and a reader samples rising edges 3 to 26, with SCAN_EN held high for 24 falling edges. The
+       tester, the window test and the cocotb bench read it that way (design note 10.2).
    * - S5
      - Noise filtered by the input path is correlated, so 200 decisions are worth about 22.
      - fixed

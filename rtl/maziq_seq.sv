@@ -8,7 +8,7 @@ module maziq_seq #(
     parameter int LOCK_SPAN         = 16,
     parameter int LOCK_REVERSALS    = 4,
     parameter int COARSE_LIMIT      = 1024,
-    parameter int FIRST_FINE_CYCLES = 64,
+    parameter int FIRST_FINE_CYCLES = 96,
     parameter int FIRST_FINE_FAST   = 32,
     parameter int WINDOW_CYCLES     = 200,
     parameter int DECIMATION        = 8
@@ -50,6 +50,8 @@ module maziq_seq #(
     logic [10:0] cycle;
     logic [1:0] test_sync;
     logic test_on;
+    logic [1:0] scan_sync;
+    logic scan_on;
     logic previous_dec;
     logic have_previous;
     logic [LOCK_SPAN-1:0] reversals;
@@ -63,13 +65,18 @@ module maziq_seq #(
     // so the decision sampled now belongs to it.
 
     // ==========================================================================
-    // TEST_EN synchroniser
+    // TEST_EN and SCAN_EN synchronisers
     // ==========================================================================
     always_ff @(negedge clk or negedge rst_n)
         if (!rst_n) test_sync <= 2'b00;
         else        test_sync <= {test_sync[0], test_en};
 
+    always_ff @(negedge clk or negedge rst_n)
+        if (!rst_n) scan_sync <= 2'b00;
+        else        scan_sync <= {scan_sync[0], scan_en};
+
     assign test_on = test_sync[1];
+    assign scan_on = scan_sync[1];
 
     // ==========================================================================
     // Lock detection
@@ -82,11 +89,15 @@ module maziq_seq #(
 
     logic reversal;
     logic [LOCK_SPAN-1:0] reversals_next;
+    int held;
     logic locked;
 
+    // The reversals still in the span are counted from registers, so the
+    // decision, which comes late in the half cycle, only gates the result.
     assign reversal       = have_previous && (dec != previous_dec);
     assign reversals_next = {reversals[LOCK_SPAN-2:0], reversal};
-    assign locked         = count_ones(reversals_next) >= LOCK_REVERSALS;
+    assign held           = count_ones(reversals[LOCK_SPAN-2:0]);
+    assign locked         = (held >= LOCK_REVERSALS) || (reversal && held >= LOCK_REVERSALS - 1);
 
     // ==========================================================================
     // Fine decimation
@@ -104,12 +115,14 @@ module maziq_seq #(
     // ==========================================================================
     // Window sum with saturation
     // ==========================================================================
+    // The count adds the registered window, so the decision never passes
+    // through the 24-bit adder in the half cycle after it settles.
     logic signed [WINDOW_BITS-1:0] window_next;
     logic signed [COUNT_BITS:0] count_sum;
     logic signed [COUNT_BITS-1:0] count_saturated;
 
     assign window_next = dec ? window + 9'sd1 : window - 9'sd1;
-    assign count_sum   = count + window_next;
+    assign count_sum   = count + window;
     assign count_saturated = (count_sum > COUNT_MAX) ? COUNT_MAX :
                              (count_sum < COUNT_MIN) ? COUNT_MIN :
                              count_sum[COUNT_BITS-1:0];
@@ -135,11 +148,12 @@ module maziq_seq #(
             up <= 1'b0;
             dn <= 1'b0;
 
-            // Scan shifts from the first falling edge that sees SCAN_EN high,
-            // so SCAN_OUT shows the MSB before any shift.
-            if (scan_en) count <= {count[COUNT_BITS-2:0], scan_in};
+            // Scan shifts from the third falling edge after SCAN_EN rises,
+            // once it has passed the synchroniser. SCAN_OUT shows the MSB
+            // until then.
+            if (scan_on) count <= {count[COUNT_BITS-2:0], scan_in};
 
-            if (scan_en) window_valid <= 1'b0;
+            if (scan_on) window_valid <= 1'b0;
 
             if (!test_on) begin
                 mode          <= OFF;
@@ -192,6 +206,12 @@ module maziq_seq #(
 
                     // fine gear, first cycles at one request per decision
                     FIRST_FINE, CALIBRATE: begin
+                        // A window that ran whole joins the count on the first
+                        // calibration edge after it, from the registered sum.
+                        // window_valid is high there and in MEASURE only.
+                        if (window_valid && !scan_on) count <= count_saturated;
+                        window_valid <= 1'b0;
+
                         up <= fine_up;
                         dn <= fine_dn;
                         net <= (fine_up || fine_dn) ? 5'sd0 : net_next;
@@ -200,17 +220,16 @@ module maziq_seq #(
                             cycle        <= '0;
                             done         <= 1'b1;
                             window       <= '0;
-                            window_valid <= !scan_en;
+                            window_valid <= !scan_on;
                         end else begin
                             cycle <= cycle + 1'b1;
                         end
                     end
 
-                    // the window joins the count only if it ran whole
+                    // decisions summed into the window
                     MEASURE: begin
                         window <= window_next;
                         if (cycle == WINDOW_CYCLES - 1) begin
-                            if (window_valid && !scan_en) count <= count_saturated;
                             mode  <= CALIBRATE;
                             cycle <= '0;
                             net   <= '0;

@@ -67,17 +67,29 @@ module maziq_bench_top (
     // Tester actions
     // ==========================================================================
 
-    // Raised just after a falling edge, SCAN_OUT is read on the next 24 rising
-    // edges. SCAN_IN takes SCAN_OUT back, so 24 shifts leave the count intact.
+    // SCAN_EN is raised just after a falling edge and held for 24 falling
+    // edges. Its synchroniser delays the 24 shifts to the third through the
+    // 26th falling edges, so SCAN_OUT is read MSB first on the third through
+    // the 26th rising edges. SCAN_IN takes SCAN_OUT back, so the count is
+    // intact once the task returns after the last shift.
     task automatic scan_read(output logic signed [23:0] value);
         value   = '0;
         #1 scan_en = 1'b1;
-        for (int bit_index = 23; bit_index >= 0; bit_index--) begin
-            @(posedge clk);
-            value[bit_index] = scan_out;
-        end
+        fork
+            begin
+                repeat (24) @(negedge clk);
+                #1 scan_en = 1'b0;
+            end
+            begin
+                repeat (2) @(posedge clk);
+                for (int bit_index = 23; bit_index >= 0; bit_index--) begin
+                    @(posedge clk);
+                    value[bit_index] = scan_out;
+                end
+            end
+        join
         @(negedge clk);
-        #1 scan_en = 1'b0;
+        #1;
     endtask
 
     // The sequencer samples dec on the same falling edges.

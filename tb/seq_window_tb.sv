@@ -37,7 +37,7 @@ module seq_window_tb;
     endtask
 
     // ==========================================================================
-    // Tester actions, each starting just count_after a falling edge
+    // Tester actions, each starting just after a falling edge
     // ==========================================================================
     task automatic start_up();
         rst_n   = 1'b0;
@@ -57,23 +57,38 @@ module seq_window_tb;
         #2;
     endtask
 
-    // A tester samples SCAN_OUT on the rising edges count_after it raises SCAN_EN.
+    // SCAN_EN passes a two-flop synchroniser, so the first of the 24 shifts
+    // is on the third falling edge after it rises. SCAN_OUT is read on the
+    // third to the 26th rising edges, and SCAN_EN falls after the 24th falling
+    // edge.
     task automatic scan_read(output logic signed [23:0] value);
         value   = '0;
         scan_en = 1'b1;
-        for (int bit_index = 23; bit_index >= 0; bit_index--) begin
-            @(posedge clk);
-            value[bit_index] = scan_out;
-        end
+        fork
+            begin
+                repeat (24) @(negedge clk);
+                #2 scan_en = 1'b0;
+            end
+            begin
+                repeat (2) @(posedge clk);
+                for (int bit_index = 23; bit_index >= 0; bit_index--) begin
+                    @(posedge clk);
+                    value[bit_index] = scan_out;
+                end
+            end
+        join
         @(negedge clk);
-        #2 scan_en = 1'b0;
+        #2;
     endtask
 
     // ==========================================================================
     // TEST_EN falling at every cycle of a window
     // ==========================================================================
+    // The window joins the count on the edge after its 200th decision. TEST_EN
+    // reaches the logic two edges after it falls, so only a fall after the
+    // 199th decision leaves the window whole.
     task automatic disable_at(input int offset);
-        logic signed [23:0] count_before, count_after;
+        logic signed [23:0] count_before, count_after, expected;
         start_up();
         wait_window_start();
         @(negedge clk);
@@ -82,26 +97,30 @@ module seq_window_tb;
         repeat (offset) @(negedge clk);
         #3 test_en = 1'b0;
         repeat (64) @(negedge clk);
-        count_after = dut.count;
-        check(count_after == count_before || (count_after == count_before + WINDOW && offset >= WINDOW - 2),
-              $sformatf("TEST_EN fall at %0d: count %0d to %0d", offset, count_before, count_after));
+        #2 count_after = dut.count;
+        expected = (offset >= WINDOW - 1) ? count_before + WINDOW : count_before;
+        check(count_after == expected,
+              $sformatf("TEST_EN fall at %0d: count %0d to %0d, expected %0d", offset, count_before, count_after, expected));
 
         // enabled again, the next whole window is counted
-        #2 test_en = 1'b1;
+        test_en = 1'b1;
         wait (done);
         wait_window_start();
         count_before = dut.count;
         wait (cal);
         @(negedge clk);
+        #2;
         check(dut.count == count_before + WINDOW,
-              $sformatf("window count_after re-enable at %0d: %0d to %0d", offset, count_before, dut.count));
+              $sformatf("window after re-enable at %0d: %0d to %0d", offset, count_before, dut.count));
     endtask
 
     // ==========================================================================
     // SCAN_EN rising at every cycle of a window
     // ==========================================================================
+    // A read whose shifts reach the edge after the window's 200th decision
+    // drops the window, which is every read raised before the 199th.
     task automatic scan_at(input int offset);
-        logic signed [23:0] count_before, value;
+        logic signed [23:0] count_before, value, expected;
         start_up();
         wait_window_start();
         wait (cal);
@@ -112,11 +131,14 @@ module seq_window_tb;
         repeat (offset) @(negedge clk);
         #3;
         scan_read(value);
-        check(value == count_before, $sformatf("scan at %0d read %0d, count was %0d", offset, value, count_before));
+        expected = (offset >= WINDOW - 1) ? count_before + WINDOW : count_before;
+        check(value == expected,
+              $sformatf("scan at %0d read %0d, expected %0d", offset, value, expected));
 
-        // the interrupted window is dropped and the count is shifted out
+        // zeros shifted in clear the count
         wait (cal);
         @(negedge clk);
+        #2;
         check(dut.count == 0,
               $sformatf("scan at %0d left count %0d", offset, dut.count));
     endtask

@@ -1,0 +1,201 @@
+========================================
+MAZIQ Quiescent-Current Sensor Datasheet
+========================================
+
+1. Description
+==============
+
+MAZIQ is a self-calibrating built-in quiescent-current sensor for the gated digital baseband
+domain of a SKY130 radio SoC. The domain's supply current flows through a 10 ohm poly sense
+element between VDD and VDDD. A stochastic comparator decides the sign of the drop against its own
+noise once every 40 MHz cycle, so near zero the up/down count of its decisions is proportional to
+the drop, with a gain of 0.798 N / sigma counts per volt over N cycles. Measurement windows of 200
+cycles alternate with calibration windows of 200 cycles, in which the comparator inputs are
+clamped to VDD and twin charge pumps null its offset. The count is 24 bits wide and is scanned out
+serially.
+
+Start-up calibration runs in two gears. The coarse gear pumps once per decision until the
+decisions reverse 4 times in 16 cycles. The fine gear then runs a first window of 96 cycles, the
+first 32 at one request per decision and the rest at one request per 8 net decisions, raises DONE
+and starts the first measurement window.
+
+The macro contains the blocks below. The comparator and the pump are drawn by a klayout.db script
+and are judged on their extracted netlists. The other analog blocks are schematics.
+
+============ ====================================================================== ===========
+Block        Function                                                               State
+============ ====================================================================== ===========
+maziq_sense  10 ohm res_generic_po with Kelvin taps, pfet_01v8 bypass for mission    schematic
+maziq_xmit   PMOS pass gates, RC filters (1 to 4 MHz), clamp to VDD in calibration  schematic
+maziq_comp   NMOS preamplifier, low-threshold latch, calibration pair, output latch drawn
+maziq_pump   Charge pump with transfer node, gear capacitor, MOS reservoir, hold     drawn
+maziq_detect Comparator clock gate, pulse pairs for both pumps                      schematic
+maziq_bias   Cascode mirror from IREF, vpre replica of the pumps' source levels     schematic
+maziq_seq    Synchronisers, start-up, windows, decimation, count, scan              RTL
+============ ====================================================================== ===========
+
+The block diagram is shown below.
+
+::
+
+   VDD ──┬─ maziq_sense ─ sp,sn ─ maziq_xmit ─ inp,inn ─ maziq_comp ─ dec ─► maziq_seq ◄─ CLK, RST_N
+         │   (10 ohm)              (clamp)                 ▲ vcp,vcn          │  ◄─ TEST_EN, SCAN_EN, SCAN_IN
+   VDDD ─┘                                                 │                  ├─► DONE, SCAN_OUT
+                                 maziq_bias ─ vpre ─ maziq_pump x 2 ◄─ maziq_detect ◄─ up, dn, gear, pre
+
+2. Pins
+=======
+
+The sense drop is V(sp) - V(sn), positive when current flows into the domain, and a positive drop
+gives a positive count. The pins are listed below.
+
+======== ====== =======================================================================
+Pin      Dir    Description
+======== ====== =======================================================================
+VDD      supply 1.62 to 1.98 V, the sensor's supply and the upstream end of the element
+VSS      ground Ground
+VDDD     inout  Downstream end of the sense element, the domain's rail (100 pF on it)
+IREF     input  Bench reference current, 5 uA +/-10 %, sunk by the pin
+CLK      input  40 MHz, 45 to 55 % duty cycle
+RST_N    input  Asynchronous reset of the sequencer and the count, active low
+TEST_EN  input  High enables the sensor, low is mission mode with the bypass on
+SCAN_EN  input  High shifts the count out on CLK
+SCAN_IN  input  Serial input of the count chain
+SCAN_OUT output Serial output, MSB first
+DONE     output Start-up calibration has locked and the first measurement window runs
+======== ====== =======================================================================
+
+3. Operating Conditions
+=======================
+
+The sensor is specified over the conditions below. The three corners that every row is judged at
+are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C, high resistors and capacitors) and ff_hot (ff,
+1.98 V, 85 C, low resistors and capacitors).
+
+=================== ================ =======================================
+Condition           Range            Note
+=================== ================ =======================================
+VDD                 1.62 to 1.98 V
+Temperature         -40 to 85 C
+CLK                 40 MHz
+IREF                5 uA +/-10 %
+Capacitance on VDDD 100 pF           the domain's own decoupling
+Supply noise        10 mV rms        white to 20 MHz, for the resolution row
+=================== ================ =======================================
+
+4. Modes and Scan Readout
+=========================
+
+In mission mode (TEST_EN low) the bypass is on, the comparator inputs are clamped to VDD, the
+comparator clock and the bias are off, and the count is held. TEST_EN and SCAN_EN pass through
+two-flop synchronisers. All sequencer state moves on the falling edge of CLK, while the comparator
+precharges.
+
+The modes of the sequencer are listed below with their length in cycles.
+
+============ ============= ================================================================
+Mode         Cycles        Action
+============ ============= ================================================================
+PRESET       32            Reservoirs preset to vpre, bias started
+COARSE       up to 1024    One pump request per decision, lock on 4 reversals in 16 cycles;
+                           without lock the preset is repeated
+FIRST_FINE   96            Fine gear, first 32 cycles at one request per decision, then one
+                           per 8 net decisions
+MEASURE      200           Decisions summed into the window register, clamp open
+CALIBRATE    200           Fine gear at one request per 8 net decisions, clamp closed
+============ ============= ================================================================
+
+A window's sum joins the count on the falling edge after its 200th decision, the first edge of
+the next calibration window, and only if TEST_EN stayed high and SCAN_EN stayed low from the edge
+that starts the window through the edge that adds it, as seen after the synchronisers. The count
+therefore only holds whole windows, and it saturates at +/-(2^23 - 1).
+
+The count is read MSB first over the scan chain with the timing below, counted from the first
+falling edge of CLK after SCAN_EN rises.
+
+=============================== ===============================================================
+Event                           Edge
+=============================== ===============================================================
+SCAN_EN rises                   just after a falling edge
+First shift                     third falling edge
+SCAN_OUT sampled                rising edges 3 to 26, bit 23 first and bit 0 last
+SCAN_IN sampled                 falling edges 3 to 26
+SCAN_EN falls                   after the 24th falling edge with it high
+=============================== ===============================================================
+
+With SCAN_IN tied to SCAN_OUT, the 24 shifts leave the count unchanged.
+
+5. Electrical Characteristics
+=============================
+
+The figures below were printed by one clean-clone run of ``.ci/run`` on 8 cores at commit
+00f6d38. Each gives the least, nominal (tt) and greatest value over the three corners, and over
+the four mismatch samples where the row has them. The source column says what was simulated:
+"extracted" rows ran the extracted comparator and pumps with the other blocks as schematics,
+"schematic" rows ran the schematics alone.
+
+=============================== ======= ======= ======= ====== ============== =========
+Row                             Min     tt      Max     Unit   Limit          Source
+=============================== ======= ======= ======= ====== ============== =========
+Pre-offset at calibration start 21.48   21.94   22.88   mV     >= 20          extracted
+Start-up settling               115     119     139     cycles <= 256         extracted
+Offset after start-up, samples  0       65.9    293.3   uV     <= 300         extracted
+Drift over 200 cycles, ff_hot           5.26            uV     <= 50          extracted
+Count split at +/-1 mV          236     248     254     counts >= 100         extracted
+Count sign errors               0       0       0       errors <= 0           extracted
+Count change while disabled     0       0       0       counts <= 0           extracted
+Analog power, tt                        90.2            uW     <= 110         extracted
+Comparator noise, .noise        362     414     491     uV rms <= 500         extracted
+Calibration gain A_cal          0.307   0.307   0.317          >= 0.2         extracted
+Decision time at 10 uV          4.92    5.45    6.30    ns     <= 4           extracted
+Latch precharge level           1.01    1.40    1.77    V      >= 0.4         extracted
+Mode shift, clamp to filters    4.2     12.5    37.2    uV     <= 50          extracted
+Coarse event at the input, D 0  388     509     571     uV     >= 150         extracted
+Fine event at the input, D 0    75      107     141     uV     <= 40          extracted
+Fine event at the input, held D 81      116     150     uV     <= 40          extracted
+=============================== ======= ======= ======= ====== ============== =========
+
+The tt column of the offset row is the nominal tt run, and its least and greatest values come
+from the twelve mismatch samples. The power row is judged at tt alone, and the whole bench printed
+65.9 uW at ss_cold and 132.5 uW at ff_hot.
+
+The input stage was characterised at the four crossings of supply, temperature and process that
+design note 9 lists (``signoff sim crossings/maziq.toml xmit``, run folder
+build/signoff/crossings_xmit, schematic), with the figures below.
+
+=================== ======= ======= ====== ==========
+Row                 Min     Max     Unit   Limit
+=================== ======= ======= ====== ==========
+Input filter corner 1.10    1.64    MHz    1 to 4
+Bypass resistance   2.37    3.49    ohm    <= 5
+=================== ======= ======= ====== ==========
+
+6. Layout
+=========
+
+The comparator (26.0 x 42.5 um) and the pump (35.6 x 72.3 um) are drawn by layout/maziq_layout.py,
+with a common-centroid input pair. The pictures below show the drawn layouts, not extractions.
+
+.. image:: layout_comp.png
+
+.. image:: layout_pump.png
+
+The core cell places the comparator between the two pumps, the left one mirrored, and measures
+98.5 x 72.3 um.
+
+.. image:: layout_core.png
+
+7. Open Rows
+============
+
+The rows below are not met and stand in signoff/pending with their reasons.
+
+=========================== =================================================================
+Row                         State
+=========================== =================================================================
+Decision time, 4 ns         5.45 ns at tt, 6.30 ns at ff_hot on the extracted comparator after
+                            three recorded attempts; every decision ends within the 12.5 ns
+                            high phase
+Fine event, 40 uV           75 to 150 uV at the input on the extracted pump after three
+                            recorded attempts; the transfer node's wiring sets it
+=========================== =================================================================

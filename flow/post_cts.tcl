@@ -1,0 +1,10 @@
+# ------------------------------------------------------------------------------
+# post_cts.tcl : constraints again and timing repair after the tree
+# ------------------------------------------------------------------------------
+
+set ::clock_tree_built 1
+source $::env(MAZIQ_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

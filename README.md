@@ -25,7 +25,7 @@ The blocks and their state are listed below.
 | maziq_bias   | spice/maziq_bias.spice     | schematic                                   |
 | maziq_detect | spice/maziq_detect.spice   | schematic                                   |
 | maziq_core   | spice/maziq_core.spice     | wiring                                      |
-| maziq_seq    | rtl/maziq_seq.sv           | first cut, window test passes               |
+| maziq_seq    | rtl/maziq_seq.sv           | RTL, cocotb bench, reset test, stock flow   |
 
 The layout script draws the comparator, the pump and a core cell with the comparator between the
 two mirrored pumps (doc/layout_comp.png, doc/layout_pump.png, doc/layout_core.png). The core cell
@@ -91,9 +91,10 @@ and 5.12).
 
 The project needs `signoff`, the sign-off command installed on this machine, with ngspice 45
 (d_cosim with Icarus), Icarus Verilog, KLayout's Python module in `$PYTHON_EXE`, Magic and Netgen
-(which `signoff` runs for DRC and LVS) and the SKY130 PDK under `$PDK_ROOT`. Only a run whose last
-line is `SIGNOFF PASS` is signed off. Python packages are installed into `build/venv` from
-`requirements.txt`.
+(which `signoff` runs for DRC and LVS), Yosys, OpenROAD and OpenROAD-flow-scripts under
+`$FLOW_HOME` (the sequencer's stock flow) and the SKY130 PDK under `$PDK_ROOT`. Only a run whose
+last line is `SIGNOFF PASS` is signed off. Python packages (numpy, scipy, cocotb, matplotlib,
+pytest) are installed into `build/venv` from `requirements.txt`.
 
 ## 4. Commands
 
@@ -104,6 +105,9 @@ The make targets are listed below.
 | `make layout` | Draws maziq_comp, maziq_pump and the core cell into build/layout      |
 | `make whole`  | Runs the whole-circuit bench at tt and prints its counts              |
 | `make test`   | Runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` |
+| `make sweeps` | Sweeps pump step, windows and noise in the model's thesis setting into doc/sweep_*.csv and .png |
+| `make plots`  | Draws the datasheet curves from a sign-off run's folder (RUNS=build/signoff/maziq/spec) |
+| `python -m maziq.model --pump-up 84e-6 ...` | Runs the model in the thesis's setting from given parameters (`--help` lists them) |
 
 `.ci/run` calls `make test`, prints each bench's time and the CPU time of everything that it
 started, and fails unless every configuration ends SIGNOFF PASS or OPEN. The crossings of
@@ -115,7 +119,7 @@ The configurations in `signoff/` are listed below.
 
 | Configuration          | Kind   | What it judges                                                  |
 |------------------------|--------|-----------------------------------------------------------------|
-| signoff/maziq.toml     | models | Every locked row and the project's own rows, on the extracted comparator and pumps where they are drawn |
+| signoff/maziq.toml     | models | Every locked row and the project's own rows, on the extracted comparator and pumps where they are drawn, and two planted faults (sequencer window, bias reference) |
 | signoff/maziq_comp.toml| analog | The drawn comparator: DRC, LVS, noise on its extraction, two planted faults |
 | signoff/maziq_pump.toml| analog | The drawn pump: DRC, LVS, coarse step on its extraction          |
 
@@ -151,3 +155,13 @@ one side, found in the netlist by its nets (gate on inp, drain on an), so the sh
 the schematic and on an extracted comparator. The drift bench shifts each side in turn. The
 modeshift bench holds the correction that nulls the same shift and compares the comparator inputs
 while clamped and while connected to the filters, with the noise source off.
+
+The `model` bench (`benches/model.py`) simulates the comparator's noise, the pump deck, k_ps and
+the input path's response to VDD at its corner and sample, builds the behavioural model of
+`maziq/model.py` from them and prints the resolution and the start-up offset over seeded runs with
+noise present during calibration. The `agreement` bench runs the extracted core's start-up and the
+model's at the same corner with the same noise sequence and prints the difference in settling.
+The `logic` bench runs the cocotb bench of the sequencer against the Python class
+`maziq/sequencer.py` and the reset test, and the `flow` bench runs the stock flow of
+`flow/run_flow.sh` and reads its slacks and routing violations. The datasheet is
+`doc/datasheet.rst`.
