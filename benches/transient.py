@@ -28,6 +28,8 @@ RESPONSE_TAPS = 48
 HALF_PERIOD   = 32
 PRE_OFFSET    = 0.021      # threshold shift; the measured pre-offset must stay at least 20 mV
 INJECTION_TOLERANCE = 0.1
+WINDOW_CYCLES = 200
+HOLD_DELAY    = 2 * PERIOD
 
 # The noise steps on each clock rise, just after the sampling instant, so
 # that a step has a whole cycle to pass the input filters before its first
@@ -428,7 +430,9 @@ def drift_side(run, side, injection, image):
     check_shift(figures)
     table = run.table(f"{name}.dat")
     half = run.vdd / 2
-    start = one_crossing(table, "v(meter)", half, rising=True)
+    # The last request of the calibration window completes about 20 ns into
+    # the measurement window, so the hold is read from two cycles in.
+    start = one_crossing(table, "v(meter)", half, rising=True) + HOLD_DELAY
     end = one_crossing(table, "v(meter)", half, rising=False)
     held = table["v(xcore.vcp)"] - table["v(xcore.vcn)"]
     return np.interp(start, table["time"], held), np.interp(end, table["time"], held), (end - start) / PERIOD
@@ -446,10 +450,11 @@ def drift(run):
     if spread < 1e-3:
         raise MeasurementError(f"the two locks hold nearly the same correction ({spread * 1e3:.3f} mV)")
     gain = 2 * PRE_OFFSET / spread
-    change = max(abs(end_one - held_one), abs(end_two - held_two))
+    hold = min(cycles_one, cycles_two)
+    change = max(abs(end_one - held_one), abs(end_two - held_two)) * WINDOW_CYCLES / hold
     print_figure("held_inp_mv", held_one * 1e3)
     print_figure("held_inn_mv", held_two * 1e3)
-    print_figure("hold_cycles", round(min(cycles_one, cycles_two)), "{:d}")
+    print_figure("hold_cycles", round(hold), "{:d}")
     print_figure("a_cal", gain)
     print_figure("held_change_uv", change * 1e6)
     print_figure("drift_uv", change * gain * 1e6)

@@ -1006,3 +1006,15 @@ The noise and comparator decks bias the comparator from a copy of the reference 
 deck, not from maziq_bias. A change in maziq_bias therefore moves A_cal and the pump figures of
 the pump deck but not the .noise estimate. This is left as it is and noted here, because the
 model's noise comes from the noise deck.
+
+10.6 Drift read after the last calibration event
+------------------------------------------------
+
+With the 96-cycle first window, the clean-clone CI run at commit 8718c92 read a drift of 142.5 uV
+at ff_hot. The inn run of the drift bench had its last fine request on the last edge of the
+calibration window, and that event completed about 20 ns into the measurement window, moving vcp -
+vcn by 391 uV after the bench had read the held value at the window's start. Over the rest of the
+window the held value moved by 21.5 uV (inp) and 18.7 uV (inn). The bench now reads the hold from
+two cycles into the window and scales the change to the 200 cycles of a window, and the same
+corner gave 5.55 uV over 198 held cycles (``signoff sim signoff/maziq.toml drift --corner ff_hot``,
+run folder build/signoff/drift_fix).
