@@ -6,7 +6,7 @@ PYTHON  ?= build/venv/bin/python
 IVERILOG = iverilog -g2012
 VVP      = build/vvp
 
-.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots clean
+.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots supply-run clean
 
 all: sim
 
@@ -79,6 +79,10 @@ whole: sim build/venv/bin/python
 # Model sweeps in the thesis's setting, written to doc/ as CSV and PNG
 sweeps: build/venv/bin/python
 	$(PYTHON) benches/sweeps.py --output doc
+
+# Whole circuit at tt with 10 mV rms on VDD, beside the model's prediction
+supply-run: sim build/venv/bin/python
+	signoff sim signoff/maziq.toml supply --corner tt --samples 0 --out build/signoff/supply_run
 
 # Datasheet curves from the spec folder of a sign-off run of signoff/maziq.toml
 RUNS ?= build/signoff/maziq/spec

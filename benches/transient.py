@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # transient.py : core transient benches with injected comparator noise
 # ------------------------------------------------------------------------------
+import dataclasses
 import os
 import re
 import subprocess
@@ -11,6 +12,7 @@ from concurrent.futures import ThreadPoolExecutor
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
+sys.path.insert(0, os.path.join(os.getcwd(), "benches"))
 
 from maziq.injection import paired_sequence, pwl_points, pwl_source, shape
 from maziq.measure import MeasurementError, decision_threshold, offset_from_count, read_figures, require, shim_reversal, unsafe_reversals, whole_count
@@ -29,6 +31,8 @@ HALF_PERIOD   = 32
 PRE_OFFSET    = 0.021      # threshold shift; the measured pre-offset must stay at least 20 mV
 INJECTION_TOLERANCE = 0.1
 WINDOW_CYCLES = 200
+SUPPLY_RESISTANCE = 0.2    # rvdd of benches/fixture.inc
+SUPPLY_RMS    = 10e-3
 HOLD_DELAY    = 2 * PERIOD
 
 # The noise steps on each clock rise, just after the sampling instant, so
@@ -44,6 +48,7 @@ BENCHES = {
     "startup": {"deck": "benches/startup.sp", "cycles": 1300},
     "drift":   {"deck": "benches/drift.sp",   "cycles": 1400},
     "whole":   {"deck": "benches/whole.sp",   "cycles": 1500},
+    "supply":  {"deck": "benches/whole.sp",   "cycles": 1500},
 }
 COMMANDS = ["preoffset", "modeshift", *BENCHES]
 
@@ -188,14 +193,23 @@ class Injection:
     value with its negative, wherever the window starts.
     """
 
-    def __init__(self, run, bench, sigma, response):
+    def __init__(self, run, bench, sigma, response, supply_rms=0.0):
         self.sigma = sigma
         self.target = np.array([sigma * value for value in paired_sequence(run.seed + 1, HALF_PERIOD, 2 * HALF_PERIOD)])
         steps = shape(list(self.target), response)
         cycles = BENCHES[bench]["cycles"]
         source = [steps[index % len(steps)] for index in range(cycles)]
-        run.write("injection.inc", pwl_source("vnz", "nz", pwl_points(source, PERIOD, STEP_DELAY, EDGE)))
+        text = pwl_source("vnz", "nz", pwl_points(source, PERIOD, STEP_DELAY, EDGE))
         print_figure("source_rms_mv", float(np.std(steps)) * 1e3)
+
+        # Supply noise, white to half the clock rate, as a current into VDD
+        # behind the fixture's 0.2 ohm source, so the other benches keep
+        # their netlists.
+        if supply_rms > 0:
+            generator = np.random.default_rng(run.seed + 2)
+            current = generator.standard_normal(cycles) * supply_rms / SUPPLY_RESISTANCE
+            text += pwl_source("isupply", "vdd", pwl_points(list(current), PERIOD, STEP_DELAY, EDGE))
+        run.write("injection.inc", text)
         self.stop = cycles * PERIOD
 
     def intended(self, cycles):
@@ -484,12 +498,61 @@ def whole(run):
     print_figure("power_uw", average * run.vdd * 1e6)
 
 
+def supply(run):
+    """The whole bench with 10 mV rms of seeded supply noise, beside the model's prediction."""
+    import model as model_bench
+    from maziq import model
+
+    sigma = noise_estimate(run)
+    response = input_response(run)
+    injection = Injection(run, "supply", sigma, response, supply_rms=SUPPLY_RMS)
+    log = run.simulate("whole", run.render(BENCHES["supply"]["deck"], TSTOP=f"{injection.stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
+    figures = read_figures(log)
+    table = run.table("whole.dat")
+    half = run.vdd / 2
+    for name in ["settle_cycles", "count_pos", "count_neg", "count_split", "sign_errors", "disabled_change"]:
+        print_figure(name, whole_count(figures, name), "{:d}")
+    start = one_crossing(table, "v(counting)", half, rising=True)
+    end = one_crossing(table, "v(counting)", half, rising=False)
+    inside = (table["time"] >= start) & (table["time"] <= end)
+    print_figure("supply_rms_at_vdd_mv", float(np.std(table["v(vdd)"][inside])) * 1e3)
+    noise_figures(table, injection, start, end)
+
+    # the count pair read as an offset, with the model's total noise
+    noise = model_bench.comparator_noise(run)
+    pumps = model_bench.pump(run)
+    taps, _, _ = model_bench.input_path(run)
+    held = PRE_OFFSET / pumps["a_cal"] + noise["balance_correction_mv"] * 1e-3
+    coupling = model_bench.supply_coupling(run, model_bench.preset_level(pumps), held)
+    values = model_bench.parameters(noise, pumps, coupling, taps)
+    values = dataclasses.replace(values, offset=values.offset + PRE_OFFSET)
+    sigma_t = values.total_noise
+    print_figure("sigma_t_uv", sigma_t * 1e6)
+    counted = 128
+    transistor = [offset_from_count(whole_count(figures, name), counted, sigma_t)[0] for name in ("count_pos", "count_neg")]
+    print_figure("offset_from_counts_uv", (transistor[0] + transistor[1]) / 2 * 1e6)
+
+    # the model at the same case: no pre-offset, 10 mV on VDD, +/-1 mV
+    runs = 64
+    splits, offsets = [], []
+    for drop in (1e-3, -1e-3):
+        result = model.simulate(values, runs, 1, seed=(21, run.seed), drop=drop)
+        splits.append(result.counts * counted / values.window_cycles)
+        offsets.append(result.start_offset)
+    # 128 of the window's 200 decisions, scaled on the mean
+    split = splits[0] - splits[1]
+    print_figure("model_count_split_mean", float(np.mean(split)))
+    start_offsets = np.concatenate(offsets)
+    print_figure("model_offset_mean_uv", float(np.mean(start_offsets)) * 1e6)
+    print_figure("model_offset_sigma_uv", float(np.std(start_offsets, ddof=1)) * 1e6)
+
+
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in COMMANDS:
         print(f"usage: transient.py {{{'|'.join(COMMANDS)}}}", file=sys.stderr)
         return 2
     run = Run()
-    {"preoffset": preoffset, "modeshift": modeshift, "startup": startup, "drift": drift, "whole": whole}[sys.argv[1]](run)
+    {"preoffset": preoffset, "modeshift": modeshift, "startup": startup, "drift": drift, "whole": whole, "supply": supply}[sys.argv[1]](run)
     if run.unjudged():
         raise MeasurementError(f"time reversals of {', '.join(run.unjudged())} were not judged against the saved waveform")
     return 0

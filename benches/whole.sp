@@ -22,13 +22,13 @@ set num_threads=1
 * XSPICE devices. At 3 a coarse event stays within 1 % and a fine event within
 * 4 % of a run at reltol=1e-4, in 0.6 of the time (design note 5.12).
 set xtrtol=3
-save v(clk) v(dec) v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
+save v(vdd) v(clk) v(dec) v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
 stop when v(finished) gt 0.9
 tran 0.1n $TSTOP 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata $SIGNOFF_DIR/whole.dat v(clk) v(dec) v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
+wrdata $SIGNOFF_DIR/whole.dat v(vdd) v(clk) v(dec) v(meter) v(counting) v(finished) i(vvdd) i(vdomain) v(xcore.inp) v(xcore.inn)
 .endc
 
 .end

@@ -129,23 +129,27 @@ With SCAN_IN tied to SCAN_OUT, the 24 shifts leave the count unchanged.
 =============================
 
 The figures below were printed by one clean-clone run of ``.ci/run`` on 8 cores at commit
-00f6d38. Each gives the least, nominal (tt) and greatest value over the three corners, and over
-the four mismatch samples where the row has them. The source column says what was simulated:
-"extracted" rows ran the extracted comparator and pumps with the other blocks as schematics,
-"schematic" rows ran the schematics alone.
+@COMMIT@. Each gives the least, nominal (tt) and greatest value over the three corners, and over
+the mismatch samples where the row has them. The source column says what was simulated:
+"extracted" rows ran the extracted comparator and pumps with the other blocks as schematics, and
+"model" rows ran the behavioural model of section 6 from block simulations at the same corner and
+sample.
 
 =============================== ======= ======= ======= ====== ============== =========
 Row                             Min     tt      Max     Unit   Limit          Source
 =============================== ======= ======= ======= ====== ============== =========
 Pre-offset at calibration start 21.48   21.94   22.88   mV     >= 20          extracted
-Start-up settling               115     119     139     cycles <= 256         extracted
-Offset after start-up, samples  0       65.9    293.3   uV     <= 300         extracted
-Drift over 200 cycles, ff_hot           5.26            uV     <= 50          extracted
-Count split at +/-1 mV          236     248     254     counts >= 100         extracted
+Start-up settling               147     151     171     cycles <= 256         extracted
+Offset after start-up, samples  31.7    0       181.5   uV     <= 300         extracted
+Drift over 200 cycles, ff_hot           5.55            uV     <= 50          extracted
+Count split at +/-1 mV          228     248     256     counts >= 100         extracted
 Count sign errors               0       0       0       errors <= 0           extracted
 Count change while disabled     0       0       0       counts <= 0           extracted
-Analog power, tt                        90.2            uW     <= 110         extracted
+Analog power, tt                        89.8            uW     <= 110         extracted
 Comparator noise, .noise        362     414     491     uV rms <= 500         extracted
+Resolution, 3 sigma, 2^20       2.02    2.75    4.30    uV     <= 5           model
+Start-up offset with noise      215     236     279     uV     <= 300         model
+Settling, model against core    0.66    0.66    5.26    %      <= 15          model
 Calibration gain A_cal          0.307   0.307   0.317          >= 0.2         extracted
 Decision time at 10 uV          4.92    5.45    6.30    ns     <= 4           extracted
 Latch precharge level           1.01    1.40    1.77    V      >= 0.4         extracted
@@ -155,9 +159,12 @@ Fine event at the input, D 0    75      107     141     uV     <= 40          ex
 Fine event at the input, held D 81      116     150     uV     <= 40          extracted
 =============================== ======= ======= ======= ====== ============== =========
 
-The tt column of the offset row is the nominal tt run, and its least and greatest values come
-from the twelve mismatch samples. The power row is judged at tt alone, and the whole bench printed
-65.9 uW at ss_cold and 132.5 uW at ff_hot.
+The tt column of the two offset rows and of the resolution row is the nominal tt run, and their
+least and greatest values come from the mismatch samples (four a corner for the offset, three for
+the resolution). The start-up offset with noise is the magnitude of the mean plus 3 sigma over
+3210 seeded start-ups. The power row is judged at tt alone, and the whole bench printed 66.7 uW at
+ss_cold and 132.7 uW at ff_hot. Over the mismatch samples settling took 144 to 173 cycles at tt,
+162 to 208 at ss_cold and 137 to 219 at ff_hot.
 
 The input stage was characterised at the four crossings of supply, temperature and process that
 design note 9 lists (``signoff sim crossings/maziq.toml xmit``, run folder
@@ -170,7 +177,87 @@ Input filter corner 1.10    1.64    MHz    1 to 4
 Bypass resistance   2.37    3.49    ohm    <= 5
 =================== ======= ======= ====== ==========
 
-6. Layout
+The start-up of the extracted core from the 20 mV pre-offset is shown below at each corner, from
+the startup bench of the same CI run.
+
+.. image:: startup_calibration.png
+
+6. Behavioural Model
+====================
+
+maziq/model.py treats the comparator as a Gaussian CDF. Each cycle it decides one with probability
+Phi((v_in + v_os + A_cal (vcp - vcn) + v_supply) / sigma), and each pump event moves a reservoir a
+fixed share of its distance from the gear's source level, with its own up and down moves. The held
+correction leaks between events. Supply noise of 10 mV rms enters through the comparator's k_ps and
+through the input path's response to VDD with 100 pF on VDDD. The sequencer is the register model
+maziq/sequencer.py, which the cocotb bench checks against the RTL on every edge. Every parameter
+comes from block simulations at the corner and sample (``model`` bench), and the figures of the
+same CI run are listed below.
+
+============================== ======= ======= ======= ======
+Figure                         tt      ss_cold ff_hot  Unit
+============================== ======= ======= ======= ======
+Comparator noise sigma         414     362     491     uV rms
+Supply through k_ps            7.4     83.7    11.7    uV rms
+Supply through the input path  70.5    54.7    87.4    uV rms
+Total noise sigma_t            420     375     499     uV rms
+Gain over 2^20 cycles          1969    2155    1658    counts/uV
+Count sigma over 2^20 cycles   1804    1736    1892    counts
+Resolution, 3 sigma            2.75    2.42    3.42    uV
+Start-up offset, mean          -15.9   -17.6   -10.4   uV
+Start-up offset, sigma         73.2    65.8    89.5    uV
+Settling, mean                 149     161     144     cycles
+============================== ======= ======= ======= ======
+
+The ``agreement`` bench ran the extracted core's start-up and the model's from the same pre-offset
+and noise sequence, with the inputs clamped during calibration. They settled in 151 and 150
+cycles at tt, 171 and 162 at ss_cold and 147 and 145 at ff_hot.
+
+The curves below come from the model at tt with the parameters of the same CI run (``make plots``,
+benches/plots.py). The count against the sense drop is shown with the whole bench's 128-cycle
+counts at +/-1 mV, then the gain and the resolution against the comparator's noise, and the
+resolution against the number of measured cycles.
+
+.. image:: count_vs_input.png
+
+.. image:: gain_vs_noise.png
+
+.. image:: resolution_vs_cycles.png
+
+The whole bench was also run at tt with 10 mV rms on VDD (``make supply-run``, design note 10.7).
+Its split at +/-1 mV was 248, and the model predicted 250.6 for the same case.
+
+The model's command line (``python -m maziq.model``) runs the thesis's own setting (A Behavioral
+Model of a Built-in Current Sensor for IDDQ Testing, Section 7.7, Table I). Its sweeps of pump
+step, window length and noise are recorded in doc/sweep_pump.csv, doc/sweep_window.csv and
+doc/sweep_noise.csv with a PNG each (``make sweeps``). The gain falls as 1 / sigma with the noise
+while the calibration's spread grows, and unequal up and down steps give the large output offset
+of the thesis's base case. The comparison with Table I is in design note 10.4.
+
+.. image:: sweep_noise.png
+
+7. Sequencer
+============
+
+The sequencer is checked by a self-checking cocotb bench against the register model, which also
+steps TEST_EN and SCAN_EN through every cycle of a window, and by a reset test in Icarus that
+fails on any unknown output. The kit's stock OpenROAD flow places and routes it on sky130hd at
+40 MHz with slow and fast corners and a 5 % derate. The figures of the same CI run are listed
+below.
+
+======================================= ======== ======= ==========
+Figure                                  Value    Unit    Limit
+======================================= ======== ======= ==========
+Failures of the cocotb bench            0        count   0
+Unknown outputs after reset             0        count   0
+Worst setup slack, slow and fast        0.215    ns      >= 0
+Worst hold slack, slow and fast         0.098    ns      >= 0
+Routing violations                      0        count   0
+======================================= ======== ======= ==========
+
+.. image:: seq_routed.png
+
+8. Layout
 =========
 
 The comparator (26.0 x 42.5 um) and the pump (35.6 x 72.3 um) are drawn by layout/maziq_layout.py,
@@ -185,7 +272,7 @@ The core cell places the comparator between the two pumps, the left one mirrored
 
 .. image:: layout_core.png
 
-7. Open Rows
+9. Open Rows
 ============
 
 The rows below are not met and stand in signoff/pending with their reasons.

@@ -1018,3 +1018,16 @@ window the held value moved by 21.5 uV (inp) and 18.7 uV (inn). The bench now re
 two cycles into the window and scales the change to the 200 cycles of a window, and the same
 corner gave 5.55 uV over 198 held cycles (``signoff sim signoff/maziq.toml drift --corner ff_hot``,
 run folder build/signoff/drift_fix).
+
+10.7 Supply noise on the whole circuit
+--------------------------------------
+
+The whole bench was run at tt with 10 mV rms of seeded supply noise, white to half the clock rate,
+injected as a current into VDD behind the fixture's 0.2 ohm source (``make supply-run``, run folder
+build/signoff/supply_run, extracted comparator and pumps). VDD carried 10.21 mV rms in the counted
+window. The counts at +1 mV and -1 mV were 124 and -124 over 128 cycles, a split of 248 against
+248 in the same bench without supply noise, and the pair reads as an offset of 0 uV at the model's
+total noise of 420.4 uV (414.4 uV of comparator noise with the supply terms through k_ps and the
+input path). The model at the same case, from the same block simulations, predicted a split of
+250.6 (mean of 64 seeds, 128 of each window's 200 decisions) and a start-up offset of 7.5 uV mean
+and 80.3 uV sigma.

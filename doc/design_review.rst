@@ -245,3 +245,44 @@ the fix and the run that now covers each.
      - xtrtol=3 in the startup, drift and whole decks, checked against a run at reltol=1e-4
        (design note 5.12); the whole bench no longer sets device bypass.
      - ``.ci/run`` CPU line.
+
+
+4. Review of the model and the sequencer
+========================================
+
+Building the model, the sequencer's bench and its flow found the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - With the comparator's noise present during calibration, the start-up offset over seeded
+       runs was 358, 316 and 412 uV (magnitude of the mean plus 3 sigma) with the 64-cycle first
+       fine window, against 300 uV.
+     - major
+     - First fine window of 96 cycles (design note 10.3).
+     - row model_offset at every corner; row settle at every corner.
+   * - M2
+     - SCAN_EN fed about 30 flops without the synchroniser of the plan.
+     - major
+     - Two-flop synchroniser, scan timing stated in the datasheet (design note 10.2).
+     - row logic_bench (SCAN_EN stepped through every cycle of a window), whole bench scan read.
+   * - M3
+     - The path from dec through the 24-bit sum into the count left little of the time between a
+       6.3 ns decision and the falling edge.
+     - major
+     - The window joins the count one edge later, from the registered window (design note 10.1).
+     - rows flow_setup and flow_hold with dec's input delay at 7 ns.
+   * - M4
+     - The drift bench counted the last calibration event, which completes in the first cycle of
+       the measurement window, as drift.
+     - major
+     - The hold is read from two cycles into the window (design note 10.6).
+     - row drift.
+
