@@ -85,9 +85,10 @@ supply-run: sim build/venv/bin/python
 	signoff sim signoff/maziq.toml supply --corner tt --samples 0 --out build/signoff/supply_run
 
 # Datasheet curves from the spec folder of a sign-off run of signoff/maziq.toml
-RUNS ?= build/signoff/maziq/spec
+RUNS  ?= build/signoff/maziq/spec
+LABEL ?= signoff run of signoff/maziq.toml
 plots: build/venv/bin/python
-	$(PYTHON) benches/plots.py --runs $(RUNS) --output doc
+	$(PYTHON) benches/plots.py --runs $(RUNS) --output doc --label "$(LABEL)"
 
 clean:
 	rm -rf build

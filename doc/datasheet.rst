@@ -129,7 +129,7 @@ With SCAN_IN tied to SCAN_OUT, the 24 shifts leave the count unchanged.
 =============================
 
 The figures below were printed by one clean-clone run of ``.ci/run`` on 8 cores at commit
-@COMMIT@. Each gives the least, nominal (tt) and greatest value over the three corners, and over
+7044804. Each gives the least, nominal (tt) and greatest value over the three corners, and over
 the mismatch samples where the row has them. The source column says what was simulated:
 "extracted" rows ran the extracted comparator and pumps with the other blocks as schematics, and
 "model" rows ran the behavioural model of section 6 from block simulations at the same corner and
@@ -254,6 +254,9 @@ Worst setup slack, slow and fast        0.215    ns      >= 0
 Worst hold slack, slow and fast         0.098    ns      >= 0
 Routing violations                      0        count   0
 ======================================= ======== ======= ==========
+
+The picture below is the routed block of the same CI run, drawn from its GDS by
+flow/routed_image.py (li1 and met1 to met5).
 
 .. image:: seq_routed.png
 

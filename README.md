@@ -33,34 +33,45 @@ is for the picture and later work and is not simulated.
 
 ## 2. Results
 
-Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores, at commit 00f6d38 (`signoff run` on
-the three configurations in `signoff/`). The rows of `signoff/maziq.toml` ran on the extracted
-netlists of the comparator and both pumps, drawn by `layout/maziq_layout.py`, with the sense
-element, input path, bias and detect blocks as schematics. `signoff sim signoff/maziq.toml BENCH
---corner C` reprints any one of them. The transient benches inject the comparator's own .noise
-estimate at the sense input, as described in section 6. Sign-off labels the figures of the
-project's command benches "on the schematic" because it cannot see which netlist a command
-includes, and the comparator and pumps in them are the extracted ones.
+Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores at commit 7044804
+(`signoff run` on the three configurations in `signoff/`). The rows of `signoff/maziq.toml` ran
+on the extracted netlists of the comparator and both pumps, drawn by `layout/maziq_layout.py`,
+with the sense element, input path, bias and detect blocks as schematics, and the model rows ran
+the behavioural model from block simulations at the same corner and sample. `signoff sim
+signoff/maziq.toml BENCH --corner C` reprints any one of them. The transient benches inject the
+comparator's own .noise estimate at the sense input, as described in section 6. Sign-off labels
+the figures of the project's command benches "on the schematic" because it cannot see which
+netlist a command includes, and the comparator and pumps in them are the extracted ones. The
+datasheet (`doc/datasheet.rst`) gives the same results with the model's curves.
 
 The locked rows are listed below.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Netlist |
 |--------|----|---------|--------|-------|---------|
 | preoffset.pre_offset_mv | 21.94 | 21.48 | 22.88 | >= 20 | extracted comparator and pumps |
-| startup.settle_cycles | 119 | 139 | 115 | <= 256 | extracted comparator and pumps |
-| startup.offset_uv, nominal | 65.9 | 0 | 58.4 | <= 300 | extracted comparator and pumps |
-| startup.offset_uv, four samples | 62.8 to 136.1 | 0 to 293.3 | 19.0 to 178.1 | <= 300 | extracted comparator and pumps |
-| drift.drift_uv | | | 5.26 | <= 50 at ff_hot | extracted comparator and pumps |
-| whole.count_split | 248 | 254 | 236 | >= 100 | extracted comparator and pumps |
+| startup.settle_cycles | 151 | 171 | 147 | <= 256 | extracted comparator and pumps |
+| startup.offset_uv, nominal | 0 | 0 | 78.0 | <= 300 | extracted comparator and pumps |
+| startup.offset_uv, four samples | 31.7 to 97.1 | 68.7 to 181.5 | 38.6 to 76.5 | <= 300 | extracted comparator and pumps |
+| drift.drift_uv | | | 5.55 | <= 50 at ff_hot | extracted comparator and pumps |
+| whole.count_split | 248 | 256 | 228 | >= 100 | extracted comparator and pumps |
 | whole.sign_errors | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
 | whole.disabled_change | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
-| whole.power_uw | 90.2 | (65.9) | (132.5) | <= 110 at tt | extracted comparator and pumps |
+| whole.power_uw | 89.8 | (66.7) | (132.7) | <= 110 at tt | extracted comparator and pumps |
 | noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
+| model.resolution_uv, three samples | 2.77 to 3.57 | 2.02 to 2.67 | 3.56 to 4.30 | <= 5 | model |
+| model.resolution_uv, nominal (stretch) | 2.75 | 2.42 | 3.42 | <= 2, stretch | model |
+| agreement.settle_error_pct | 0.66 | 5.26 | 1.36 | <= 15 | model against the extracted core |
+| logic.failures | 0 | | | <= 0 | RTL |
+| logic.reset_unknowns | 0 | | | <= 0 | RTL |
+| flow.setup_slack_ns | 0.215 | | | >= 0 | routed sequencer, slow and fast corners |
+| flow.hold_slack_ns | 0.098 | | | >= 0 | routed sequencer, slow and fast corners |
+| flow.route_violations | 0 | | | <= 0 | routed sequencer |
 
 The project's own rows are listed below.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Netlist |
 |--------|----|---------|--------|-------|---------|
+| model.offset_3sigma_uv | 236 | 215 | 279 | <= 300 | model |
 | comp.a_cal | 0.307 | 0.316 | 0.317 | >= 0.2 | extracted comparator |
 | comp.decision_ns | 5.45 | 4.92 | 6.30 | <= 4 (unmet, pending) | extracted comparator |
 | comp.precharge_v | 1.40 | 1.01 | 1.77 | >= 0.4 | extracted comparator |
@@ -73,19 +84,21 @@ The project's own rows are listed below.
 | maziq_comp: noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
 | maziq_pump: pump_cell.coarse_step_uv | 812 | 743 | 873 | 286 to 1440 | extracted pump |
 
-The power row holds at tt alone, so the other corners are printed for information. The decision
-time and the fine step of the pumps stand with their reasons in `signoff/pending`, which CI prints
-with every other open row. The settling row is judged at the nominal sample; over the mismatch
-samples settling took 112 to 141 cycles at tt, 130 to 176 at ss_cold and 105 to 187 at ff_hot.
-Both planted faults of `signoff/maziq_comp.toml` were caught (a crossed input-pair drain by LVS, a
-narrow input pair by the noise row). The crossings of architecture section 8 are recorded in
-design notes section 9.
+The power row holds at tt alone, so the other corners are printed for information. The logic and
+flow rows run once, with no transistor corner. The decision time and the fine step of the pumps
+stand with their reasons in `signoff/pending`, which CI prints with every other open row, and the
+stretch row of 2 uV is printed and gates nothing. The settling row is judged at the nominal
+sample; over the mismatch samples settling took 144 to 173 cycles at tt, 162 to 208 at ss_cold and
+137 to 219 at ff_hot. All four planted faults were caught: a crossed input-pair drain by LVS and a
+narrow input pair by the noise row (`signoff/maziq_comp.toml`), a measurement window one cycle
+short by the logic bench and a bias reference diode at ten times its width by the model's
+start-up offset row (`signoff/maziq.toml`). The crossings of architecture section 8 are recorded
+in design notes section 9.
 
 The drawn comparator is 26.0 x 42.5 um and the drawn pump 35.6 x 72.3 um, so the core cell is
-98.5 x 72.3 um, 12 um taller than the 60 um of the plan. In that run `.ci/run` took 9.2 minutes on
-8 cores, a startup run took 89 to 116 s and the whole bench 272 to 326 s a corner, and everything
-that `.ci/run` started used 54 CPU minutes, within the 150 minutes of the plan (design notes 5.10
-and 5.12).
+98.5 x 72.3 um, 12 um taller than the 60 um of the plan. In that run `.ci/run` took 16.8 minutes on
+8 cores and everything that it started used 111 CPU minutes, within the 150 minutes of the plan
+(design notes 5.10 and 5.12).
 
 ## 3. Tools
 
