@@ -289,3 +289,6 @@ Decision time, 4 ns         5.45 ns at tt, 6.30 ns at ff_hot on the extracted co
 Fine event, 40 uV           75 to 150 uV at the input on the extracted pump after three
                             recorded attempts; the transfer node's wiring sets it
 =========================== =================================================================
+
+The stretch row of the resolution (2 uV) is printed and gates nothing. The model gave 2.75 uV at
+tt, 2.42 uV at ss_cold and 3.42 uV at ff_hot there.
