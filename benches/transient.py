@@ -283,11 +283,12 @@ def noise_figures(table, injection, start, stop):
 # ==============================================================================
 # Benches
 # ==============================================================================
-def prepare(run, bench):
-    sigma = noise_estimate(run)
+def prepare(run, bench, sigma=None, supply_rms=0.0):
+    if sigma is None:
+        sigma = noise_estimate(run)
     response = input_response(run)
     print("input_response = " + " ".join(f"{value:.4f}" for value in response[:6]))
-    return Injection(run, bench, sigma, response)
+    return Injection(run, bench, sigma, response, supply_rms)
 
 
 # ==============================================================================
@@ -474,9 +475,9 @@ def drift(run):
     print_figure("drift_uv", change * gain * 1e6)
 
 
-def whole(run):
-    injection = prepare(run, "whole")
-    log = run.simulate("whole", run.render(BENCHES["whole"]["deck"], TSTOP=f"{injection.stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
+def whole(run, bench="whole", sigma=None, supply_rms=0.0):
+    injection = prepare(run, bench, sigma, supply_rms)
+    log = run.simulate("whole", run.render(BENCHES[bench]["deck"], TSTOP=f"{injection.stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
     figures = read_figures(log)
     table = run.table("whole.dat")
     half = run.vdd / 2
@@ -486,9 +487,15 @@ def whole(run):
 
     start = one_crossing(table, "v(counting)", half, rising=True)
     end = one_crossing(table, "v(counting)", half, rising=False)
+    if supply_rms > 0:
+        inside = (table["time"] >= start) & (table["time"] <= end)
+        print_figure("supply_rms_at_vdd_mv", float(np.std(table["v(vdd)"][inside])) * 1e3)
     noise_figures(table, injection, start, end)
 
     # one measurement window and one calibration window
+    if supply_rms > 0:
+        print("note: no power figure, because the supply noise is a current through vvdd")
+        return figures
     start = one_crossing(table, "v(meter)", half, rising=True)
     end = one_crossing(table, "v(meter)", half, rising=False)
     inside = (table["time"] >= start) & (table["time"] <= end)
@@ -496,6 +503,7 @@ def whole(run):
     current = -(table["i(vvdd)"][inside] + table["i(vdomain)"][inside])
     average = np.sum((current[1:] + current[:-1]) / 2 * np.diff(time)) / (time[-1] - time[0])
     print_figure("power_uw", average * run.vdd * 1e6)
+    return figures
 
 
 def supply(run):
@@ -503,23 +511,10 @@ def supply(run):
     import model as model_bench
     from maziq import model
 
-    sigma = noise_estimate(run)
-    response = input_response(run)
-    injection = Injection(run, "supply", sigma, response, supply_rms=SUPPLY_RMS)
-    log = run.simulate("whole", run.render(BENCHES["supply"]["deck"], TSTOP=f"{injection.stop:.4e}", SEQUENCER=run.sequencer("maziq_bench_top.vvp")))
-    figures = read_figures(log)
-    table = run.table("whole.dat")
-    half = run.vdd / 2
-    for name in ["settle_cycles", "count_pos", "count_neg", "count_split", "sign_errors", "disabled_change"]:
-        print_figure(name, whole_count(figures, name), "{:d}")
-    start = one_crossing(table, "v(counting)", half, rising=True)
-    end = one_crossing(table, "v(counting)", half, rising=False)
-    inside = (table["time"] >= start) & (table["time"] <= end)
-    print_figure("supply_rms_at_vdd_mv", float(np.std(table["v(vdd)"][inside])) * 1e3)
-    noise_figures(table, injection, start, end)
+    noise = model_bench.comparator_noise(run)
+    figures = whole(run, "supply", noise["noise_uv"] * 1e-6, SUPPLY_RMS)
 
     # the count pair read as an offset, with the model's total noise
-    noise = model_bench.comparator_noise(run)
     pumps = model_bench.pump(run)
     taps, _, _ = model_bench.input_path(run)
     held = PRE_OFFSET / pumps["a_cal"] + noise["balance_correction_mv"] * 1e-3
