@@ -70,7 +70,7 @@ test: sim layout test-python test-rtl
 # ==============================================================================
 # Main job: the whole circuit at typical
 # ==============================================================================
-whole: sim build/venv/bin/python
+whole: sim layout build/venv/bin/python
 	signoff sim signoff/maziq.toml whole --corner tt
 
 # ==============================================================================
@@ -81,7 +81,7 @@ sweeps: build/venv/bin/python
 	$(PYTHON) benches/sweeps.py --output doc
 
 # Whole circuit at tt with 10 mV rms on VDD, beside the model's prediction
-supply-run: sim build/venv/bin/python
+supply-run: sim layout build/venv/bin/python
 	signoff sim signoff/maziq.toml supply --corner tt --samples 0 --out build/signoff/supply_run
 
 # Datasheet curves from the spec folder of a sign-off run of signoff/maziq.toml

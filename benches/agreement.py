@@ -92,6 +92,11 @@ def main():
     if settle <= 0:
         raise MeasurementError(f"the transistor start-up settled in {settle} cycles")
     show("settle_error_pct", 100 * abs(modelled - settle) / settle, "{:.3g}")
+
+    # the coarse part alone, without the fixed first fine window
+    if coarse <= 0:
+        raise MeasurementError(f"the transistor start-up locked after {coarse} coarse cycles")
+    show("coarse_error_pct", 100 * abs(modelled_coarse - coarse) / coarse, "{:.3g}")
     return 0
 
 

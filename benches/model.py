@@ -45,9 +45,10 @@ def read_noise(log):
     }
 
 
-PUMP_FIGURES = ["a_cal", "held_d_mv", "vpre_v", "span_v", "drift_hi_uv", "drift_lo_uv", "drift_input_uv",
+PUMP_FIGURES = ["a_cal", "a_cal_chord", "held_d_mv", "vpre_v", "held_level_v", "span_v",
+                "drift_hi_uv", "drift_mid_uv", "drift_lo_uv", "drift_input_uv", "hold_hi_v", "hold_mid_v", "hold_lo_v",
                 "coarse_input_d0_uv", "coarse_input_held_uv", "fine_input_d0_uv", "fine_input_held_uv"]
-PUMP_READINGS = [f"{gear}{level}{index}" for gear in "cf" for level in "mhl" for index in range(3)] + ["fh3", "fl3"]
+PUMP_READINGS = [f"{gear}{level}{index}" for gear in "cf" for level in "mhl" for index in range(3)]
 
 
 def pump(run):
@@ -74,6 +75,12 @@ def input_path(run):
     spectrum[PATH_GRID // 2] = spectrum[PATH_GRID // 2].real
     taps = np.roll(np.fft.ifft(spectrum).real, PATH_LEAD)
     return taps, float(np.abs(response[0])), float(np.abs(response).max())
+
+
+def mode_shift(run):
+    """Sampled-input shifts, clamped and connected, noise off, at this corner and sample."""
+    figures = transient.modeshift_figures(run)
+    return {name: figures[name] for name in ("clamped_mean_uv", "connected_mean_uv", "mode_shift_signed_uv")}
 
 
 def supply_coupling(run, level, held):
@@ -108,7 +115,7 @@ def preset_level(pumps):
     return (pumps["cm0"] + pumps["fm0"]) / 2
 
 
-def parameters(noise, pumps, coupling, taps):
+def parameters(noise, pumps, coupling, taps, shifts=None):
     level = preset_level(pumps)
     a_cal = pumps["a_cal"]
     gears = {}
@@ -120,20 +127,23 @@ def parameters(noise, pumps, coupling, taps):
             raise MeasurementError(f"the {name} steps do not fall toward their source levels ({up}, {down})")
         gears[name] = model.Gear(up, down)
 
-    # leakage of the held fine reservoirs, per cycle, between the two held levels
-    held_levels = [(pumps["fl2"] + pumps["fl3"]) / 2, (pumps["fh2"] + pumps["fh3"]) / 2]
-    leak = model.Move.fit(held_levels, [pumps["drift_lo_uv"] * 1e-6 / 200, pumps["drift_hi_uv"] * 1e-6 / 200], level)
+    # leakage per cycle of the fine reservoirs held 200 cycles at the three held levels
+    hold_levels = [pumps[f"hold_{side}_v"] for side in ("lo", "mid", "hi")]
+    hold_moves = [pumps[f"drift_{side}_uv"] * 1e-6 / transient.WINDOW_CYCLES for side in ("lo", "mid", "hi")]
+    leak = model.Move.fit(hold_levels, hold_moves, level)
 
     offset = -transient.PRE_OFFSET - a_cal * noise["balance_correction_mv"] * 1e-3
+    shifts = shifts or {"clamped_mean_uv": 0.0, "connected_mean_uv": 0.0}
     return model.Parameters(
         sigma=noise["noise_uv"] * 1e-6, a_cal=a_cal, offset=offset, preset_level=level,
         coarse=gears["coarse"], fine=gears["fine"], leak=leak, k_ps=coupling["k_ps"],
+        clamped_shift=shifts["clamped_mean_uv"] * 1e-6, connected_shift=shifts["connected_mean_uv"] * 1e-6,
         path_taps=tuple(float(tap) for tap in taps), path_lead=PATH_LEAD)
 
 
-def print_parameters(noise, pumps, coupling, taps, values):
+def print_parameters(noise, pumps, coupling, taps, values, shifts):
     show = transient.print_figure
-    for name, value in {**noise, **pumps, **coupling}.items():
+    for name, value in {**noise, **pumps, **coupling, **shifts}.items():
         show(name, value, "{:.6g}")
     show("pre_offset_mv", transient.PRE_OFFSET * 1e3)
     show("preset_level_v", values.preset_level, "{:.6g}")
@@ -161,11 +171,12 @@ def print_parameters(noise, pumps, coupling, taps, values):
 # ==============================================================================
 def main():
     run = transient.Run()
-    with ThreadPoolExecutor(max_workers=3) as pool:
+    with ThreadPoolExecutor(max_workers=4) as pool:
         noise_job = pool.submit(comparator_noise, run)
         pump_job = pool.submit(pump, run)
         path_job = pool.submit(input_path, run)
-        noise, pumps = noise_job.result(), pump_job.result()
+        shift_job = pool.submit(mode_shift, run)
+        noise, pumps, shifts = noise_job.result(), pump_job.result(), shift_job.result()
         taps, path_dc, path_peak = path_job.result()
 
     # the correction that calibration holds against the pre-offset
@@ -173,8 +184,8 @@ def main():
     coupling = supply_coupling(run, preset_level(pumps), held)
     coupling["path_dc"] = path_dc
     coupling["path_peak"] = path_peak
-    values = parameters(noise, pumps, coupling, taps)
-    print_parameters(noise, pumps, coupling, taps, values)
+    values = parameters(noise, pumps, coupling, taps, shifts)
+    print_parameters(noise, pumps, coupling, taps, values, shifts)
 
     started = time.process_time()
     result = model.resolution(values, SEEDS, SEGMENTS, seed=(MODEL_SEED, run.seed))
@@ -195,6 +206,7 @@ def main():
     show("offset_sigma_uv", result["offset_sigma"] * 1e6)
     show("offset_3sigma_uv", result["offset_3sigma"] * 1e6)
     show("resolution_uv", result["resolution"] * 1e6)
+    show("resolution_step_uv", result["step_resolution"] * 1e6)
 
     times = os.times()
     show("behaviour_cpu_s", behaviour, "{:.1f}")

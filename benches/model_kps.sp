@@ -14,7 +14,7 @@ model supply coupling bench: comparator trip against VDD with the correction hel
 * reservoirs are referenced to VSS and hold their levels.
 Vsup   vdd    0      {vdd}
 Iref   vdd    iref   5u
-XBIAS  iref   vdd    vbn    vbc    vpre   vdd 0 maziq_bias
+XBIAS  iref   vdd    vdd    vbn    vbc    vpre   vdd 0 maziq_bias
 
 * ==============================================================================
 * Clock, one high phase

@@ -20,8 +20,8 @@ cdomain vddd    0    100p
 * ==============================================================================
 * Clock and controls
 * ==============================================================================
-* Calibration for 32 cycles, then measurement. cal falls 0.5 ns after a CLK
-* fall, as the sequencer moves it.
+* Calibration for 32 cycles, then a measurement window of 200 cycles. cal
+* falls 0.5 ns after a CLK fall, as the sequencer moves it.
 vclk    clk_src   0 pulse(0 {vdd} 0 100p 100p 12.4n 25n)
 rclk    clk_src   clk 50
 vtest   test_en_r 0 {vdd}
@@ -38,7 +38,7 @@ xbce    comp_en_r comp_en vddl 0 seqbuf
 * ==============================================================================
 xsense  vdd vddd sp sn test_en                     maziq_sense
 xxmit   sp sn inp inn cal cal_n vdd 0              maziq_xmit
-xbias   iref test_en vbn vbc vpre vdd 0            maziq_bias
+xbias   iref test_en test_en vbn vbc vpre vdd 0    maziq_bias
 xdetect clk comp_en idle idle clk_c p1 p2 n1 n2 vdd 0 maziq_detect
 xcomp   inp inn vcp vcn clk_c vbn vbc dec vdd 0    maziq_comp
 
@@ -109,7 +109,7 @@ alter vcn dc = const.level - const.correction/2
 * Clamped, then connected
 * ==============================================================================
 save v(inp) v(inn) v(dec) v(cal)
-tran 0.1n 2u 0 0.5n
+tran 0.1n 5.9u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata $SIGNOFF_DIR/modeshift.dat v(inp) v(inn) v(dec) v(cal)

@@ -47,7 +47,7 @@ Rbal   xdut.outp xdut.outn 1m
 * that the pumps settle to at this corner.
 Iref   vddb  iref  5u
 Ven    en    0     {vdd}
-XBIAS  iref  en    vbn_r vbc_r vpre vdd 0 maziq_bias
+XBIAS  iref  en    en    vbn_r vbc_r vpre vdd 0 maziq_bias
 
 .param latch_level = 1.2
 * The balanced operating point needs reltol=1e-4, and KLU breaks .noise, so

@@ -29,9 +29,12 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * ==============================================================================
 * CLK rises at multiples of 25 ns. Requests move 0.5 ns after a CLK fall, as
 * the sequencer's do. Preset for 8 cycles, one idle cycle, 16 up requests, one
-* idle cycle, 16 down requests, one idle cycle, then 16 held cycles. Each
-* reservoir is sampled in the idle cycles, so every group is read whole.
-Vclk   clk_s  0      pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
+* idle cycle, 16 down requests and four idle cycles, after which the clock
+* stops for a hold of 200 cycles. Each reservoir is sampled in the idle
+* cycles, so every group is read whole.
+Vclk   clk_p  0      pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
+Vcgate clk_g  0      pwl(0 1 1075n 1 1075.1n 0)
+Bclk   clk_s  0      V = v(clk_p)*v(clk_g)
 Vpre   pre_s  0      pwl(0 {vdd} 188n {vdd} 188.1n 0)
 Vup    up_s   0      pwl(0 0 238n 0 238.1n {vdd} 638n {vdd} 638.1n 0)
 Vdn    dn_s   0      pwl(0 0 663n 0 663.1n {vdd} 1063n {vdd} 1063.1n 0)
@@ -49,7 +52,7 @@ XDEN   en_s   en     vdd 0 drive
 * ==============================================================================
 * Bias and pulses
 * ==============================================================================
-XBIAS  iref   en     vbn    vbc    vpre   vdd_b  0 maziq_bias
+XBIAS  iref   en     pre    vbn    vbc    vpre   vdd_b  0 maziq_bias
 XDET   clk    en     up     dn     clk_c  p1 p2 n1 n2 vdd_d 0 maziq_detect
 CCLKC  clk_c  0      20f
 
@@ -106,26 +109,39 @@ let span_static = op1.span_static
 destroy op1
 
 * ==============================================================================
-* Calibration gain at the reservoir level
+* Calibration gain at the held correction
 * ==============================================================================
 * Bisection of the input that balances a calibration imbalance, read from the
 * latch outputs near the end of the first high phase, as in the comparator
-* bench. The chord of +/-80 mV spans the correction held after 20 mV.
-* Each trial's maximum step is 0.1 ns: at tt it gave the same 12 bisection
-* steps as 20 ps, at half the time (design note 6.3).
-let dcal = vector(2)
+* bench. A chord of +/-80 mV about the reservoir level gives the held
+* correction D, and a chord of +/-20 mV about D gives the gain where the loop
+* holds it. Each trial's maximum step is 0.1 ns: at tt it gave the same 12
+* bisection steps as 20 ps, at half the time (design note 6.3). The pump
+* clock is stopped, because only the comparator's own clock acts here.
+let clock_high = vdd
+alter vclk pulse = [ 0 0 0 0.1n 0.1n 12.4n 25n ]
+let dcal = vector(4)
 let dcal[0] = 0.08
 let dcal[1] = -0.08
-let trip = vector(2)
+let trip = vector(4)
 let idx = 0
-while idx < 2
+while idx < 4
+  if idx = 2
+    let held_0 = 0.02/(-(const.trip[0] - const.trip[1])/(const.dcal[0] - const.dcal[1]))
+    let const.dcal[2] = const.held_0 + 0.02
+    let const.dcal[3] = const.held_0 - 0.02
+  end
   alter vcp dc = const.vres + const.dcal[const.idx]/2
   alter vcn dc = const.vres - const.dcal[const.idx]/2
   let lo = -0.1
   let hi = 0.1
   let midv = 0
   let step = 0
-  while step < 12
+  let steps = 12
+  if idx < 2
+    let steps = 10
+  end
+  while step < steps
     let midv = (lo + hi)/2
     alter vinp dc = vdd + const.midv/2
     alter vinn dc = vdd - const.midv/2
@@ -144,8 +160,9 @@ while idx < 2
   let trip[idx] = (lo + hi)/2
   let idx = idx + 1
 end
-let a_cal = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
-let held_d = 0.02/a_cal
+let a_chord = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
+let a_cal = -(trip[2] - trip[3])/(dcal[2] - dcal[3])
+let held_d = held_0
 alter vcp dc = vres
 alter vcn dc = vres
 alter vinp dc = vdd
@@ -153,11 +170,13 @@ alter vinn dc = vdd
 alter vphi dc = vres + held_d/2
 alter vplo dc = vres - held_d/2
 
+alter vclk pulse = [ 0 $&clock_high 0 0.1n 0.1n 12.4n 25n ]
+
 * ==============================================================================
 * Pump run
 * ==============================================================================
 save vcm vch vcl vfm vfh vfl vpre xpfm.high xpfm.low i(vbias) i(vdet) i(vpmp)
-tran 0.1n 1490n 0 0.5n
+tran 0.1n 6.35u 0 0.5n
 
 meas tran cm0 find v(vcm) at=230n
 meas tran cm1 find v(vcm) at=655n
@@ -174,18 +193,15 @@ meas tran fm2 find v(vfm) at=1080n
 meas tran fh0 find v(vfh) at=230n
 meas tran fh1 find v(vfh) at=655n
 meas tran fh2 find v(vfh) at=1080n
-meas tran fh3 find v(vfh) at=1480n
 meas tran fl0 find v(vfl) at=230n
 meas tran fl1 find v(vfl) at=655n
 meas tran fl2 find v(vfl) at=1080n
-meas tran fl3 find v(vfl) at=1480n
-meas tran vpre_v find v(vpre) at=230n
 let span_now = v(xpfm.high) - v(xpfm.low)
 meas tran span_pumping_v min span_now from=238n to=1063n
 meas tran ib avg i(vbias) from=238n to=1063n
 meas tran id avg i(vdet) from=238n to=1063n
 meas tran ip avg i(vpmp) from=238n to=1063n
-meas tran ipidle avg i(vpmp) from=1080n to=1480n
+meas tran ipidle avg i(vpmp) from=1080n to=1180n
 
 * ==============================================================================
 * Figures
@@ -222,11 +238,14 @@ if fine_in_back gt fine_in_away
   let fine_in_held = fine_in_back
 end
 
-* Leakage drift over 16 held cycles, fine gear, scaled to the 200 cycles of a
-* window.
-let drift_hi = 12.5e6*(fh3 - fh2)
-let drift_lo = 12.5e6*(fl3 - fl2)
-let drift_in = const.a_cal*(drift_hi - drift_lo)
+* Common mode at DONE: the coarse events that reach D move it by half the
+* difference of the up and down moves, and so does every event of the
+* first fine window (96 cycles, 32 at one request a decision, the rest at
+* one per 8 net decisions, about 40 events).
+let coarse_events = 1e3*const.held_d/(coarse_up + coarse_dn)
+let level_shift = 1e-6*(coarse_events*(coarse_up - coarse_dn) + 40*(fine_up - fine_dn))/2
+let held_level = const.vres + level_shift
+let level_shift_mv = 1e3*level_shift
 
 * power, reference counted from VDD
 let p_bias = 1e6*vdd*(ib + 5e-6)
@@ -238,7 +257,9 @@ let held_mv = 1e3*const.held_d
 let span_v = const.span_static
 
 echo "a_cal = $&a_cal"
+echo "a_cal_chord = $&a_chord"
 echo "held_d_mv = $&held_mv"
+let vpre_v = const.vres
 echo "vpre_v = $&vpre_v"
 echo "span_v = $&span_v"
 echo "span_pumping_v = $&span_pumping_v"
@@ -262,12 +283,40 @@ echo "fine_input_d0_uv = $&fine_in_d0"
 echo "fine_input_away_uv = $&fine_in_away"
 echo "fine_input_back_uv = $&fine_in_back"
 echo "fine_input_held_uv = $&fine_in_held"
-echo "drift_hi_uv = $&drift_hi"
-echo "drift_lo_uv = $&drift_lo"
-echo "drift_input_uv = $&drift_in"
+echo "held_level_v = $&held_level"
+echo "held_level_shift_mv = $&level_shift_mv"
 echo "bias_power_uw = $&p_bias"
 echo "detect_power_uw = $&p_det"
 echo "pump_power_uw = $&p_pump"
 echo "pump_idle_power_uw = $&p_idle"
+
+* ==============================================================================
+* Hold at the held levels
+* ==============================================================================
+* The clock stops at 1075 ns, after the last down event, and the pulses stay
+* low for 200 cycles, as in a measurement window, with every transfer node
+* as its last event left it. The fine levels are read from the raw vectors,
+* averaged over 200 ns at each end of the hold, because .meas keeps about 7
+* digits and the difference of two levels near 1 V rounds to 1.25 uV. vcp
+* sits on the high reservoir and vcn on the low one.
+linearize vfm vfh vfl
+let tstep = time[1] - time[0]
+let i0 = floor(1100e-9/tstep)
+let i1 = floor(6300e-9/tstep)
+let w = floor(200e-9/tstep)
+let hold_lo = (mean(v(vfl)[i0,i0+w]) + mean(v(vfl)[i1-w,i1]))/2
+let hold_mid = (mean(v(vfm)[i0,i0+w]) + mean(v(vfm)[i1-w,i1]))/2
+let hold_hi = (mean(v(vfh)[i0,i0+w]) + mean(v(vfh)[i1-w,i1]))/2
+let drift_lo = 1e6*(mean(v(vfl)[i1-w,i1]) - mean(v(vfl)[i0,i0+w]))
+let drift_mid = 1e6*(mean(v(vfm)[i1-w,i1]) - mean(v(vfm)[i0,i0+w]))
+let drift_hi = 1e6*(mean(v(vfh)[i1-w,i1]) - mean(v(vfh)[i0,i0+w]))
+let drift_in = const.a_cal*(drift_hi - drift_lo)
+echo "hold_lo_v = $&hold_lo"
+echo "hold_mid_v = $&hold_mid"
+echo "hold_hi_v = $&hold_hi"
+echo "drift_hi_uv = $&drift_hi"
+echo "drift_mid_uv = $&drift_mid"
+echo "drift_lo_uv = $&drift_lo"
+echo "drift_input_uv = $&drift_in"
 .endc
 .end

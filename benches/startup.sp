@@ -21,7 +21,7 @@ set num_threads=1
 * XSPICE devices. At 3 a coarse event stays within 1 % and a fine event within
 * 4 % of a run at reltol=1e-4, in 0.6 of the time (design note 5.12).
 set xtrtol=3
-save v(clk) v(pre) v(gear) v(done) v(counting) v(finished) v(dec) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+save v(clk) v(pre) v(cal) v(gear) v(done) v(counting) v(finished) v(dec) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn) v(xcore.vpre)
 
 * pre-offset, added to each input finger's own corner and mismatch shift
 $SHIFT
@@ -31,7 +31,7 @@ tran 0.1n $TSTOP 0 0.5n
 
 set wr_singlescale
 set wr_vecnames
-wrdata $SIGNOFF_DIR/startup.dat v(clk) v(pre) v(gear) v(done) v(counting) v(finished) v(dec) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn)
+wrdata $SIGNOFF_DIR/startup.dat v(clk) v(pre) v(cal) v(gear) v(done) v(counting) v(finished) v(dec) v(xcore.inp) v(xcore.inn) v(xcore.vcp) v(xcore.vcn) v(xcore.vpre)
 .endc
 
 .end

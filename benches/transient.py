@@ -34,6 +34,7 @@ WINDOW_CYCLES = 200
 SUPPLY_RESISTANCE = 0.2    # rvdd of benches/fixture.inc
 SUPPLY_RMS    = 10e-3
 HOLD_DELAY    = 2 * PERIOD
+HOLD_AVERAGE  = 8          # cycles averaged at each end of the drift hold
 
 # The noise steps on each clock rise, just after the sampling instant, so
 # that a step has a whole cycle to pass the input filters before its first
@@ -361,21 +362,36 @@ def preoffset(run):
 
 
 def modeshift(run):
+    for name, value in modeshift_figures(run).items():
+        print_figure(name, value, "{:d}" if isinstance(value, int) else "{:.4g}")
+
+
+def modeshift_figures(run):
+    """Sampled comparator inputs clamped and then connected, noise off."""
     log = run.simulate("modeshift", run.render("benches/modeshift.sp", SHIFT=shift_lines(run, "inp", instance="xcomp")))
     figures = read_figures(log)
     check_shift(figures)
-    print_figure("correction_mv", require(figures, "correction_mv"))
+    result = {"correction_mv": require(figures, "correction_mv")}
     table = run.table("modeshift.dat")
     release = one_crossing(table, "v(cal)", run.vdd / 2, rising=False)
     clamped = window_inputs(table, np.arange(12, int(release / PERIOD)), prefix="")
-    connected_cycles = np.arange(int(release / PERIOD) + 2, int(table["time"][-1] / PERIOD))
+
+    # a whole window from its first connected cycle, because the filters'
+    # release transient is part of the shift
+    connected_cycles = window_cycles(release, table["time"][-1])[:WINDOW_CYCLES]
+    if len(connected_cycles) < WINDOW_CYCLES:
+        raise MeasurementError(f"the modeshift run holds {len(connected_cycles)} connected cycles, not {WINDOW_CYCLES}")
     connected = window_inputs(table, connected_cycles, prefix="")
-    shift = np.mean(connected) - np.mean(clamped)
-    print_figure("clamped_mean_uv", np.mean(clamped) * 1e6)
-    print_figure("connected_mean_uv", np.mean(connected) * 1e6)
-    print_figure("connected_ones", np.mean(window_decisions(table, connected_cycles, run.vdd)), "{:.3f}")
-    print_figure("mode_shift_signed_uv", shift * 1e6)
-    print_figure("mode_shift_uv", abs(shift) * 1e6)
+    shift = float(np.mean(connected) - np.mean(clamped))
+    result.update({
+        "clamped_mean_uv": float(np.mean(clamped)) * 1e6,
+        "connected_mean_uv": float(np.mean(connected)) * 1e6,
+        "connected_ones": float(np.mean(window_decisions(table, connected_cycles, run.vdd))),
+        "connected_cycles": len(connected_cycles),
+        "mode_shift_signed_uv": shift * 1e6,
+        "mode_shift_uv": abs(shift) * 1e6,
+    })
+    return result
 
 
 def startup(run):
@@ -387,9 +403,12 @@ def startup(run):
     half = run.vdd / 2
     held = table["v(xcore.vcp)"] - table["v(xcore.vcn)"]
 
+    # preset: both reservoirs against vpre at release
     release = one_crossing(table, "v(pre)", half, rising=False)
-    level = (np.interp(release, table["time"], table["v(xcore.vcp)"]) + np.interp(release, table["time"], table["v(xcore.vcn)"])) / 2
-    print_figure("preset_level_v", level)
+    at_release = {name: float(np.interp(release, table["time"], table[f"v(xcore.{name})"])) for name in ("vcp", "vcn", "vpre")}
+    print_figure("preset_level_v", (at_release["vcp"] + at_release["vcn"]) / 2)
+    print_figure("vpre_release_v", at_release["vpre"])
+    print_figure("preset_error_mv", max(abs(at_release[name] - at_release["vpre"]) for name in ("vcp", "vcn")) * 1e3)
 
     print_figure("coarse_cycles", whole_count(figures, "coarse_cycles"), "{:d}")
     print_figure("settle_cycles", whole_count(figures, "settle_cycles"), "{:d}")
@@ -408,25 +427,35 @@ def startup(run):
     print_figure("coarse_step_input_uv", PRE_OFFSET / events * 1e6)
     done = one_crossing(table, "v(done)", half, rising=True)
     print_figure("held_correction_mv", np.interp(done, table["time"], held) * 1e3)
+    common = (table["v(xcore.vcp)"] + table["v(xcore.vcn)"]) / 2
+    print_figure("held_level_v", np.interp(done, table["time"], common))
 
     # offset as a decision threshold
-    # The sampled inputs carry the path's own shift at zero drop (the latch
-    # kick left at the sampling instant) as well as the noise, so the
-    # comparator's threshold on them is printed apart. The offset of the
-    # sensor is the threshold on the noise values that the source puts on the
-    # sense drop, whose window mean is zero.
+    # The tester counts from a few cycles into the window, after the input
+    # filters have settled from the clamp release. The sampled inputs carry
+    # the path's own shift at zero drop (the latch kick left at the sampling
+    # instant) as well as the noise, so the comparator's threshold on them is
+    # printed apart. The offset of the sensor is the threshold on the noise
+    # values that the source puts on the sense drop, whose mean over the
+    # counted cycles is zero.
     start = one_crossing(table, "v(counting)", half, rising=True)
     end = one_crossing(table, "v(counting)", half, rising=False)
+    first_measured = window_cycles(one_crossing(table, "v(cal)", half, rising=False), end)[0]
     cycles, inputs = noise_figures(table, injection, start, end)
+    print_figure("settled_from_cycle", int(cycles[0] - first_measured), "{:d}")
     decisions = window_decisions(table, cycles, run.vdd)
     count = whole_count(figures, "first_window_count")
     if count != int(np.sum(np.where(decisions, 1, -1))) or len(cycles) != whole_count(figures, "first_window_cycles"):
         raise MeasurementError(f"the tester counted {count} where the waveform gives {int(np.sum(np.where(decisions, 1, -1)))} over {len(cycles)} cycles")
     print_figure("first_window_count", count, "{:d}")
-    comparator, _ = decision_threshold(inputs, decisions)
+    comparator, _, _ = decision_threshold(inputs, decisions)
     print_figure("comparator_threshold_uv", comparator * 1e6)
-    threshold, wrong = decision_threshold(injection.intended(cycles), decisions)
+    intended = injection.intended(cycles)
+    print_figure("input_shift_signed_uv", float(np.mean(inputs - intended)) * 1e6)
+    print_figure("input_shift_uv", abs(float(np.mean(inputs - intended))) * 1e6)
+    threshold, wrong, span = decision_threshold(intended, decisions)
     print_figure("wrong_side_decisions", wrong, "{:d}")
+    print_figure("offset_span_uv", span * 1e6)
 
     # the count gives the same offset through the noise estimate
     offset, bounded = offset_from_count(count, len(cycles), injection.sigma)
@@ -447,10 +476,16 @@ def drift_side(run, side, injection, image):
     half = run.vdd / 2
     # The last request of the calibration window completes about 20 ns into
     # the measurement window, so the hold is read from two cycles in.
+    # Each end is the mean over 8 cycles, because a single reading carries
+    # about 0.5 uV of ripple from each cycle's kick.
     start = one_crossing(table, "v(meter)", half, rising=True) + HOLD_DELAY
     end = one_crossing(table, "v(meter)", half, rising=False)
     held = table["v(xcore.vcp)"] - table["v(xcore.vcn)"]
-    return np.interp(start, table["time"], held), np.interp(end, table["time"], held), (end - start) / PERIOD
+    span = HOLD_AVERAGE * PERIOD
+    first = np.linspace(start, start + span, HOLD_AVERAGE * 25)
+    last = np.linspace(end - span, end, HOLD_AVERAGE * 25)
+    begin, finish = (float(np.mean(np.interp(instants, table["time"], held))) for instants in (first, last))
+    return begin, finish, (end - start - span) / PERIOD
 
 
 def drift(run):

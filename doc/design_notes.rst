@@ -189,6 +189,43 @@ startup runs with both changes gave offsets of 195 uV at the nominal sample and 
 the four samples, and settled in 130 to 176 cycles (run folder build/signoff/b2_ss, base
 truncation tolerance).
 
+4.4 Preset buffer
+-----------------
+
+The 32-cycle preset left the reservoirs far from vpre (1.507 V against 1.169 V at ff_hot in the
+clean-clone run at 23128e4). A deck of the bias block and two schematic pumps from their disabled
+levels, outside sign-off (folder /tmp/preset), released them 11 mV below vpre at tt, 14 mV below
+at ss_cold and 173 mV above at ff_hot. The push-pull followers ran at the replica chain's own
+current, which an operating point gave as 1.4 uA at tt, 9 nA at ss_cold and 12.5 uA at ff_hot, so
+at ss_cold their output approached its level on a subthreshold tail. vpre also sat 20 to 85 mV
+above the chain's mid, because an nfet and a pfet follower copy the drops of pfet diodes. With an
+ideal source in place of vpre the preset switches alone left the reservoirs 2.2 mV (tt), 38 mV
+(ss_cold) and 23 mV (ff_hot) away, so the switches had to become stronger too (section 6).
+
+The followers are replaced by a unity-gain OTA on mid: an lvt nfet pair of W = 8, L = 0.5 um, a
+pfet mirror and a tail of 16 copies of the reference diode (80 uA) switched by pre, so the buffer
+draws only a 0.25 uA trickle outside the preset. The bias block gains the port pre. Three trials
+on the deck above led to it.
+
+======= =============================================== ======= ======= ======= ==============
+Trial   Buffer                                          tt      ss_cold ff_hot  Cause
+======= =============================================== ======= ======= ======= ==============
+1       40 uA tail off outside the preset, pair W 4 L 1  8.7     8.9     66      mid kicked
+2       80 uA tail, 0.25 uA trickle, 1.8 pF on mid       3.0     18.7    15.4    switches
+3       as 2 with pair and mirror at L = 1               4.0     16.6    23.7    slower
+======= =============================================== ======= ======= ======= ==============
+
+The figures are the larger distance of a reservoir from vpre at the release, in mV, with the pumps
+of 23128e4. In the first trial the tail node fell by about 0.6 V when the tail switched on and
+kicked mid through the input device's gate from 0.94 to 0.69 V at tt and from 0.80 to 0.54 V at
+ss_cold, where the chain restores it at nA, and vpre followed mid. The trickle holds the tail near
+its level, and the capacitor on mid takes what is left of the kick. Trial 2 is kept. Its buffer sits
+9.0, 11.3 and 5.5 mV below mid at tt, ss_cold and ff_hot, because the two mirror devices carry
+different drain voltages, and its output resistance is 1.9 to 2.1 kohm. A 5 uA load step with both
+reservoirs attached settles with no overshoot at any corner (vpre bench, schematic bias and
+extracted pumps, run folder build/signoff/me_vpre), which the project's row vpre_stability holds
+within 10 %.
+
 5. Benches
 ==========
 
@@ -396,6 +433,61 @@ drift and whole decks set xtrtol=3. Full startup runs at tt (signoff sim, extrac
 and pumps, with the replica chain of 4.2 but the pass gate of 4.3) gave settle 119 and 119 cycles
 and offsets of 49 and 16 uV at trtol 1 and 3, and at ss_cold 138 and 140 cycles and 304 uV at
 both. Between the two noise seeds of note 5.10 the offset moved by 51 and 85 uV.
+
+5.13 Pump bench at the held correction
+--------------------------------------
+
+The pump bench took A_cal as the chord of +/-80 mV about zero and the leakage from .meas readings
+16 cycles apart, which round to steps of 1.25 uV. It now finds the held correction D from that
+chord, takes A_cal as the chord of +/-20 mV about D, where the loop holds it, and presets the
+steps' reservoirs at vpre and vpre +/- D/2. After the last down event the pump clock stops and the
+pulses stay low for 200 cycles, as in a measurement window, and the fine reservoirs' drift is read
+from the raw vectors, averaged over 200 ns at each end. The bench also prints an estimate of the
+common mode at DONE (held_level_v), vpre moved by half the difference of the up and down moves for
+the coarse events that reach D and the first fine window's events. The pump clock is stopped during
+the trip searches, which only the comparator's own clock serves. At tt (extracted comparator and
+pumps of 23128e4, run folder build/signoff/me_pump1) A_cal is 0.3149 at D against a chord of
+0.3174, the estimated level 0.9351 V against vpre 0.9338 V, and the bench takes 99 s as before.
+The startup bench measured 0.9303 V at DONE at tt (run folder build/signoff/me_st1).
+
+The hold shows that the fine reservoirs' own leakage does not move the held correction. At ff_hot
+both moved by +1.04 uV over 200 cycles, 0.01 uV apart, which is 0.003 uV at the input (run folder
+build/signoff/me_pump_ff). Held without any event before it, the same reservoirs moved by +11.4 uV,
+because the transfer nodes then sit at their operating point. A comparator clocked on the held
+pair, its input alternating 2 mV about the trip, added 0.03 uV between them and doubled the
+bench's time, so it was not kept.
+
+5.14 Start-up offset on settled cycles
+--------------------------------------
+
+The startup bench fitted the decision threshold on the 64 cycles from the first measurement
+cycle, where the sampled inputs carried up to 490 uV of the filters' release transient against
+the intended noise (review case E4). The tester now counts from the 13th cycle of the window, 12
+cycles or about three filter time constants after the clamp release, and the fit takes the middle of
+the whole range of equally good thresholds, whose width the bench prints (offset_span_uv). At tt
+the rms error of the sampled inputs against the intended values fell from 62 uV to 4.9 uV, the
+range was 17 uV wide, and the offset was 116 uV where the earlier fit had given 0, with the
+count's conversion giving -115 uV (run folder build/signoff/me_st1, extracted comparator and
+pumps). The bench also prints the mean difference of the sampled inputs from the intended values
+(input_shift_uv), 396 uV at tt with the comparator of 23128e4.
+
+5.15 Mode shift over a whole window
+-----------------------------------
+
+The modeshift bench averaged the connected inputs from the second connected cycle to the end of a
+2 us run, about 46 cycles, and so under-weighted the release transient. It now runs 5.9 us and
+averages exactly the 200 cycles of a measurement window from its first connected cycle. At tt the
+shift read -8.3 uV against -12.5 uV before, with the new bias block (run folder
+build/signoff/me_ms1). The run takes 52 s against 27 s.
+
+5.16 Drift read over 8 cycles at each end
+-----------------------------------------
+
+A single reading of vcp - vcn in the drift bench carries about 0.5 uV of ripple from each cycle's
+kick, which at ff_hot with the preset of note 4.4 is as large as the drift itself: one run moved by
++1.25 and -1.16 uV between single readings two and 198 cycles into the window. Each end is now the
+mean over 8 cycles, which gave +1.18 and -1.08 uV over 190 cycles on the same waveforms (run
+folder build/signoff/me_drift_ff).
 
 6. Pumps
 ========

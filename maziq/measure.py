@@ -78,12 +78,14 @@ def offset_from_count(count, cycles, sigma):
 def decision_threshold(inputs, decisions):
     """Input level that splits the decisions with the fewest on the wrong side.
 
-    A decision is a one when the input lies above the threshold. The split is
-    placed midway between two neighbouring sampled inputs; where several
-    splits leave equally few decisions on the wrong side, the middle one is
-    taken. Returns the threshold and the number of wrong-side decisions. A
-    window whose decisions all fall on one side of every split only bounds
-    the threshold, so it is refused.
+    A decision is a one when the input lies above the threshold. A split lies
+    between two neighbouring sampled inputs. Where several splits leave
+    equally few decisions on the wrong side, they span the range from the
+    input below the lowest of them to the input above the highest, and the
+    threshold is the middle of that range, so no split is preferred. Returns
+    the threshold, the number of wrong-side decisions and the width of the
+    range. A window whose decisions all fall on one side of every split only
+    bounds the threshold, so it is refused.
     """
     if len(inputs) != len(decisions):
         raise MeasurementError(f"{len(inputs)} inputs against {len(decisions)} decisions")
@@ -111,11 +113,10 @@ def decision_threshold(inputs, decisions):
 
     fewest = min(wrong)
     best = [index for index, count in enumerate(wrong) if count == fewest]
-    split = best[len(best) // 2]
-    if split == 0 or split == len(pairs):
+    if best[0] == 0 or best[-1] == len(pairs):
         raise MeasurementError("every decision lies on one side of the threshold, which is only bounded")
-    threshold = (pairs[split - 1][0] + pairs[split][0]) / 2
-    return threshold, fewest
+    low, high = pairs[best[0] - 1][0], pairs[best[-1]][0]
+    return (low + high) / 2, fewest, high - low
 
 
 # ==============================================================================

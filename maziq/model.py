@@ -68,6 +68,8 @@ class Parameters:
     coarse: Gear
     fine: Gear
     leak: Move = Move(0.0)          # per cycle
+    clamped_shift: float = 0.0      # mean of the sampled inputs while clamped, noise off
+    connected_shift: float = 0.0    # the same while connected to the filters
     k_ps: float = 0.0               # input V per V of VDD, correction held
     supply_rms: float = SUPPLY_RMS
     path_taps: tuple = ()           # input-path response to VDD, per cycle
@@ -79,7 +81,7 @@ class Parameters:
             raise MeasurementError(f"comparator noise must be a finite non-negative value ({self.sigma})")
         if not self.a_cal > 0:
             raise MeasurementError(f"calibration gain must be positive ({self.a_cal})")
-        for name in ("offset", "preset_level", "k_ps", "supply_rms"):
+        for name in ("offset", "preset_level", "k_ps", "supply_rms", "clamped_shift", "connected_shift"):
             if not math.isfinite(getattr(self, name)):
                 raise MeasurementError(f"{name} is not finite")
 
@@ -159,9 +161,13 @@ class Sensor:
     """Comparator, twin pumps, input path and sequencer, over independent runs.
 
     Each cycle the comparator decides on
-        x = v_in + v_os + A_cal (vcp - vcn) + k_ps v_dd + h * v_dd,
+        x = v_in + v_os + A_cal (vcp - vcn) + k_ps v_dd + h * v_dd + v_s,
     where v_in and the input path term h * v_dd reach it only while the
-    clamp is open. The calibration pair shares the input pair's drains, so
+    clamp is open, and v_s is the systematic shift of the sampled inputs,
+    one value while clamped and another while connected to the filters.
+    Calibration nulls the clamped one, so the connected one less the
+    clamped one (the mode shift) stays in the offset. The calibration pair
+    shares the input pair's drains, so
     vcp acts as inp does. An up request raises vcp and lowers vcn. A request
     issued on a falling edge moves the reservoirs after the next decision,
     so the loop has one cycle of latency.
@@ -186,7 +192,7 @@ class Sensor:
     # ==========================================================================
     def effective(self, drop, white, path, measuring):
         held = self.p.offset + self.p.a_cal * (self.vcp - self.vcn) + self.p.k_ps * white
-        return held + np.where(measuring, drop + path, 0.0)
+        return held + np.where(measuring, drop + path + self.p.connected_shift, self.p.clamped_shift)
 
     def _event(self, level, raise_, lower, coarse):
         gear_up = np.where(coarse, self.p.coarse.up.move(level), self.p.fine.up.move(level))
@@ -298,7 +304,7 @@ class Sensor:
 
         held = np.empty((length, self.runs))
         for index in range(length):
-            held[index] = self.p.offset + self.p.a_cal * (self.vcp - self.vcn)
+            held[index] = self.p.offset + self.p.a_cal * (self.vcp - self.vcn) + self.p.connected_shift
             if index == 0:
                 self._pump(active)
                 self.request = (np.zeros(self.runs, bool), np.zeros(self.runs, bool), self.request[2])
@@ -388,10 +394,12 @@ def resolution(parameters, seeds=30, segments=107, seed=0):
     Each run's 5243 windows are simulated as segments of 49 windows, each
     after a start-up of its own, side by side. The fine loop forgets its
     state within a window or two, so the segments' counts add up as one
-    run's would. Every start-up also gives one sample of the offset.
+    run's would. Every start-up also gives one sample of the offset. A step
+    is read as the difference of two readings, so the runs are also taken
+    in pairs, the first half against the second, for the step's spread.
     """
-    if seeds < 2:
-        raise MeasurementError("a spread needs two seeds at least")
+    if seeds < 4 or seeds % 2:
+        raise MeasurementError("the spreads need an even number of seeds, four at least")
     windows = WINDOWS_2_20 // segments
     if windows * segments != WINDOWS_2_20:
         raise MeasurementError(f"{segments} segments do not divide {WINDOWS_2_20} windows")
@@ -402,6 +410,7 @@ def resolution(parameters, seeds=30, segments=107, seed=0):
     estimates = counts / gain
     return {
         "resolution": 3 * float(np.std(estimates, ddof=1)),
+        "step_resolution": 3 * float(np.std(estimates[:seeds // 2] - estimates[seeds // 2:], ddof=1)),
         "gain": gain,
         "count_mean": float(np.mean(counts)),
         "count_sigma": float(np.std(counts, ddof=1)),

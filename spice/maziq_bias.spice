@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * maziq_bias.spice : tail bias from IREF and vpre replica
 * ------------------------------------------------------------------------------
-.subckt maziq_bias iref en vbn vbc vpre vdd vss
+.subckt maziq_bias iref en pre vbn vbc vpre vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -44,14 +44,27 @@ XRPA   mid    mid    high   high   sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=
 XRPB   low    low    mid    mid    sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ copy of the pump chain
 XRND   low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ copy of the pump low diode
 
-* push-pull output
-* Both followers sit one pfet drop from mid, so the output is mid at a
-* quiescent current set by the width ratio, and either side can slew hard
-* during the preset of two reservoirs.
-XFE    ftop   en_n   vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, low drop
-XFN    ftop   high   vpre   vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=1    ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ pull-up follower, sized for vpre equal to mid
-XFP    fbot   low    vpre   vpre   sky130_fd_pr__pfet_01v8_lvt W=8.4  L=4    ad=2.44 as=2.44 pd=17.4 ps=17.4 nf=1 $ pull-down follower, ratio of XRPB
-XFF    fbot   en     vss    vss    sky130_fd_pr__nfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ enable, low drop
+* ------------------------------------------------------------------------------
+* vpre buffer, on only while pre is high
+* ------------------------------------------------------------------------------
+* A unity-gain OTA copies mid onto the two reservoirs. The replica chain
+* carries 0.3 nA at ss_cold and 0.5 uA at ff_hot, so no follower biased from
+* it settles 30 pF within the preset at every corner. The tail is an IREF
+* copy gated by pre, so the buffer draws only a trickle outside the preset.
+XOT1   otail  vbn    osw    vss    sky130_fd_pr__nfet_01v8     W=16   L=2    ad=4.64 as=4.64 pd=32.6 ps=32.6 nf=1 $ eight copies of the reference diode, 40 uA
+XOT2   otail  vbn    osw    vss    sky130_fd_pr__nfet_01v8     W=16   L=2    ad=4.64 as=4.64 pd=32.6 ps=32.6 nf=1 $ eight more, 80 uA slews 30 pF at 2.6 V/us
+XOTS   osw    pre    vss    vss    sky130_fd_pr__nfet_01v8     W=8    L=0.15 ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ tail switch, few mV drop
+XOTK   otail  vbn    vss    vss    sky130_fd_pr__nfet_01v8     W=0.42 L=8    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ 0.25 uA trickle holds the tail near its level, so the turn-on barely kicks mid
+
+* input pair and mirror
+XOIP   od     mid    otail  vss    sky130_fd_pr__nfet_01v8_lvt W=8    L=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ lvt keeps the tail saturated at 0.8 V input, ss_cold
+XOIN   vpre   vpre   otail  vss    sky130_fd_pr__nfet_01v8_lvt W=8    L=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ matched to XOIP
+XOLD   od     od     vdd    vdd    sky130_fd_pr__pfet_01v8     W=8    L=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ mirror diode
+XOLO   vpre   od     vdd    vdd    sky130_fd_pr__pfet_01v8     W=8    L=0.5  ad=2.32 as=2.32 pd=16.6 ps=16.6 nf=1 $ mirror output
+
+* compensation and mid decoupling
+XOCC   vss    vpre   vss    vss    sky130_fd_pr__nfet_01v8_lvt W=20   L=20   ad=5.8  as=5.8  pd=40.6 ps=40.6 nf=1 $ 3.5 pF, inverted at 0.78 V, keeps the crossover below the mirror pole with the reservoirs behind their switches
+XRMC   mid    vss    sky130_fd_pr__cap_mim_m3_1 W=30 L=30 $ 1.8 pF takes the input pair's kick, which the chain restores only at nA
 CWP    vpre   vss    5f $ wire load
 
 .ends maziq_bias

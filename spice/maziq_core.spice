@@ -10,7 +10,7 @@ xxmit   sp sn inp inn cal cal_n vdd vss                maziq_xmit
 
 * comparator and its bias
 xcomp   inp inn vcp vcn clk_c vbn vbc dec vdd vss      maziq_comp
-xbias   iref test_en vbn vbc vpre vdd vss              maziq_bias
+xbias   iref test_en pre vbn vbc vpre vdd vss          maziq_bias
 
 * twin pumps, the second with its pulse pairs crossed
 xdetect clk comp_en up dn clk_c p1 p2 n1 n2 vdd vss    maziq_detect

@@ -26,6 +26,7 @@ module maziq_bench_top (
 
 `ifdef BENCH_STARTUP
     localparam int COUNTED        = 64;
+    localparam int PATH_SETTLE    = 12;
 `else
     localparam int COUNTED        = 128;
 `endif
@@ -136,9 +137,13 @@ module maziq_bench_top (
         end
 
 `ifdef BENCH_STARTUP
+        // The input filters settle from the clamp release for about three
+        // time constants before the counted cycles begin.
+        repeat (PATH_SETTLE) @(negedge clk);
         count_decisions(count_pos);
         $display("first_window_count = %0d", count_pos);
         $display("first_window_cycles = %0d", COUNTED);
+        $display("path_settle_cycles = %0d", PATH_SETTLE);
 `elsif BENCH_DRIFT
         // the pumps hold through the first measurement window
         #1 meter = 1'b1;

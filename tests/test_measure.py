@@ -94,15 +94,16 @@ def test_last_value_wins():
 # ==============================================================================
 def test_threshold_of_a_clean_split():
     inputs = [-30e-6, -10e-6, 5e-6, 20e-6, 40e-6]
-    threshold, wrong = decision_threshold(inputs, [0, 0, 1, 1, 1])
+    threshold, wrong, span = decision_threshold(inputs, [0, 0, 1, 1, 1])
     assert threshold == pytest.approx(-2.5e-6)
     assert wrong == 0
+    assert span == pytest.approx(15e-6)
 
 
 def test_threshold_sign_follows_the_decisions():
     inputs = [-30e-6, -10e-6, 5e-6, 20e-6, 40e-6]
-    high, _ = decision_threshold(inputs, [0, 0, 0, 1, 1])
-    low, _ = decision_threshold(inputs, [0, 1, 1, 1, 1])
+    high, _, _ = decision_threshold(inputs, [0, 0, 0, 1, 1])
+    low, _, _ = decision_threshold(inputs, [0, 1, 1, 1, 1])
     assert high == pytest.approx(12.5e-6)
     assert low == pytest.approx(-20e-6)
 
@@ -110,17 +111,38 @@ def test_threshold_sign_follows_the_decisions():
 def test_threshold_ignores_input_order():
     inputs = [40e-6, -10e-6, 20e-6, -30e-6, 5e-6]
     decisions = [1, 0, 1, 0, 0]
-    threshold, wrong = decision_threshold(inputs, decisions)
-    reverse, wrong_reverse = decision_threshold(inputs[::-1], decisions[::-1])
+    threshold, wrong, span = decision_threshold(inputs, decisions)
+    reverse, wrong_reverse, span_reverse = decision_threshold(inputs[::-1], decisions[::-1])
     assert threshold == pytest.approx(12.5e-6) == reverse
     assert wrong == wrong_reverse == 0
+    assert span == pytest.approx(15e-6) == span_reverse
 
 
 def test_threshold_counts_wrong_side_decisions():
     inputs = [-40e-6, -20e-6, -5e-6, 5e-6, 20e-6, 40e-6]
-    threshold, wrong = decision_threshold(inputs, [0, 1, 0, 1, 0, 1])
+    threshold, wrong, span = decision_threshold(inputs, [0, 1, 0, 1, 0, 1])
     assert wrong == 2
     assert -20e-6 < threshold < 20e-6
+    assert span == pytest.approx(80e-6)
+
+
+def test_tied_splits_span_the_whole_range():
+    # splits between -20 and 5 uV and between 20 and 40 uV each leave one decision wrong
+    inputs = [-40e-6, -20e-6, 5e-6, 20e-6, 40e-6]
+    threshold, wrong, span = decision_threshold(inputs, [0, 0, 1, 0, 1])
+    assert wrong == 1
+    assert span == pytest.approx(60e-6)
+    assert threshold == pytest.approx(10e-6)
+
+
+def test_tie_is_not_broken_toward_zero():
+    # equally good splits below -30 uV and above -3 uV: the middle of the
+    # whole range, not the split nearest zero
+    inputs = [-80e-6, -57e-6, -30e-6, -3e-6, 10e-6, 40e-6]
+    threshold, wrong, span = decision_threshold(inputs, [0, 0, 1, 0, 1, 1])
+    assert wrong == 1
+    assert span == pytest.approx(67e-6)
+    assert threshold == pytest.approx(-23.5e-6)
 
 
 def test_threshold_of_decisions_that_all_agree_fails():

@@ -155,6 +155,28 @@ def test_noiseless_start_up_nulls_the_offset():
     assert settle[0] == pytest.approx(coarse[0] + 98, abs=8)
 
 
+@pytest.mark.parametrize("clamped, connected, expected", [(0.0, 500e-6, 500e-6), (500e-6, 500e-6, 0.0), (500e-6, 0.0, -500e-6)])
+def test_calibration_nulls_the_clamped_shift_only(clamped, connected, expected):
+    values = parameters(sigma=0.0, clamped_shift=clamped, connected_shift=connected)
+    sensor = model.Sensor(values, runs=4, seed=0)
+    sensor.start()
+    _, _, offset = sensor.measure()
+    # one fine event of both pumps is about 100 uV at the input
+    assert np.all(np.abs(offset - expected) < 120e-6)
+
+
+def test_step_resolution_is_wider_than_one_reading():
+    values = parameters(fine=gear(40e-6, 40e-6))
+    result = model.resolution(values, seeds=8, segments=107, seed=5)
+    assert result["step_resolution"] > 0
+    assert 0.5 < result["step_resolution"] / (math.sqrt(2) * result["resolution"]) < 2
+
+
+def test_odd_seed_count_is_refused():
+    with pytest.raises(MeasurementError):
+        model.resolution(parameters(), seeds=5)
+
+
 def test_bulk_window_equals_stepped_window():
     values = parameters(k_ps=0.01, leak=model.Move(-3e-9, 1e-6, LEVEL), path_taps=(0.002, -0.001, 0.0005), path_lead=1)
     bulk = model.Sensor(values, runs=16, seed=9)
@@ -226,7 +248,7 @@ def test_pump_log_reads_whole():
     assert model_bench.read_pump(PUMP_LOG)["a_cal"] == 0.5
 
 
-@pytest.mark.parametrize("garble", [("a_cal = 0.5", "a_cal = 0.5x"), ("fh3 = 0.5", ""), ("cm1 = 0.5", "cm1 = nan")])
+@pytest.mark.parametrize("garble", [("a_cal = 0.5", "a_cal = 0.5x"), ("hold_mid_v = 0.5", ""), ("cm1 = 0.5", "cm1 = nan")])
 def test_garbled_pump_log_is_refused(garble):
     with pytest.raises(MeasurementError):
         model_bench.read_pump(PUMP_LOG.replace(*garble))
@@ -245,7 +267,8 @@ def test_steps_that_rise_away_from_the_source_are_refused():
             readings[f"{gear_name}{side}0"] = 0.9 + shift
             readings[f"{gear_name}{side}1"] = 0.9 + shift - 1e-3
             readings[f"{gear_name}{side}2"] = 0.9 + shift - 2e-3
-    pumps = {**readings, "a_cal": 0.3, "drift_hi_uv": 0.0, "drift_lo_uv": 0.0}
+    pumps = {**readings, "a_cal": 0.3, "drift_hi_uv": 0.0, "drift_mid_uv": 0.0, "drift_lo_uv": 0.0,
+             "hold_hi_v": 0.93, "hold_mid_v": 0.9, "hold_lo_v": 0.87}
     noise = {"noise_uv": 400.0, "balance_correction_mv": 0.0}
     with pytest.raises(MeasurementError):
         model_bench.parameters(noise, pumps, {"k_ps": 0.0}, ())

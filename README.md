@@ -111,12 +111,17 @@ pytest) are installed into `build/venv` from `requirements.txt`.
 
 ## 4. Commands
 
+On a fresh machine two commands set up and run everything. `make whole` builds the sequencer's
+Icarus image, draws the layout, sets up the Python environment in `build/venv` and runs the main
+job, the whole circuit at tt, printing its counts. `bash .ci/run` installs the system packages
+that it needs and runs the tests and every sign-off configuration, as CI does.
+
 The make targets are listed below.
 
 | Command       | What it does                                                          |
 |---------------|-----------------------------------------------------------------------|
 | `make layout` | Draws maziq_comp, maziq_pump and the core cell into build/layout      |
-| `make whole`  | Runs the whole-circuit bench at tt and prints its counts              |
+| `make whole`  | Builds what it simulates, runs the whole-circuit bench at tt and prints its counts |
 | `make test`   | Runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` |
 | `make sweeps` | Sweeps pump step, windows and noise in the model's thesis setting into doc/sweep_*.csv and .png |
 | `make plots`  | Draws the datasheet curves from a sign-off run's folder (RUNS=build/signoff/maziq/spec) |
