@@ -97,7 +97,9 @@ def model_parameters(folder):
     figures = read_figures(log("model_kps.log"))
     coupling = {name: require(figures, name) for name in ["k_ps", "trip_low_uv", "trip_high_uv"]}
     taps, _, _ = bench.input_path(Folder())
-    return bench.parameters(noise, pumps, coupling, taps)
+    printed = read_figures(log("command.log"))
+    shifts = {name: require(printed, name) for name in ["clamped_mean_uv", "connected_mean_uv"]}
+    return bench.parameters(noise, pumps, coupling, taps, shifts)
 
 
 def count_curve(runs, output, label):

@@ -30,7 +30,7 @@ maziq_xmit   PMOS pass gates, RC filters (1 to 4 MHz), clamp to VDD in calibrati
 maziq_comp   NMOS preamplifier, low-threshold latch, calibration pair, output latch drawn
 maziq_pump   Charge pump with transfer node, gear capacitor, MOS reservoir, hold     drawn
 maziq_detect Comparator clock gate, pulse pairs for both pumps                      schematic
-maziq_bias   Cascode mirror from IREF, vpre replica of the pumps' source levels     schematic
+maziq_bias   Cascode mirror from IREF, vpre buffer on a replica of the source levels  schematic
 maziq_seq    Synchronisers, start-up, windows, decimation, count, scan              RTL
 ============ ====================================================================== ===========
 
@@ -96,7 +96,7 @@ The modes of the sequencer are listed below with their length in cycles.
 ============ ============= ================================================================
 Mode         Cycles        Action
 ============ ============= ================================================================
-PRESET       32            Reservoirs preset to vpre, bias started
+PRESET       32            Reservoirs preset to vpre by its buffer, bias started
 COARSE       up to 1024    One pump request per decision, lock on 4 reversals in 16 cycles;
                            without lock the preset is repeated
 FIRST_FINE   96            Fine gear, first 32 cycles at one request per decision, then one

@@ -1123,3 +1123,20 @@ total noise of 420.4 uV (414.4 uV of comparator noise with the supply terms thro
 input path). The model at the same case, from the same block simulations, predicted a split of
 250.6 (mean of 64 seeds, 128 of each window's 200 decisions) and a start-up offset of 7.5 uV mean
 and 80.3 uV sigma.
+
+10.8 Sampled-input shifts and the step resolution
+-------------------------------------------------
+
+The model's comparator offset came from the noise deck's balance with ideal inputs, so the shift
+that the input path and the latch kick leave on the sampled inputs was missing from it. The model
+bench now runs the modeshift deck at its own corner and sample and takes the mean of the sampled
+inputs while clamped and while connected, both with the noise off. The model adds the first to
+the comparator's input during calibration and the second during measurement, so calibration nulls
+the clamped shift and the difference, the mode shift, stays in the start-up offset. A test of
+maziq/model.py holds that a connected shift of 500 uV over a clamped one of zero gives a start-up
+offset of 500 uV, and equal shifts give none.
+
+A step is read as the difference of two readings. The model now also takes its 30 seeds as 15
+pairs and prints 3 sigma of the pairs' differences (resolution_step_uv) beside the locked single
+reading (resolution_uv). At tt, with the pump of 23128e4, they were 3.37 and 5.54 uV (run folder
+build/signoff/me_model1, model from the extracted comparator and pumps).

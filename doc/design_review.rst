@@ -286,3 +286,111 @@ Building the model, the sequencer's bench and its flow found the cases below.
      - The hold is read from two cycles into the window (design note 10.6).
      - row drift.
 
+
+5. Review of the drawn core, the model and the sequencer
+========================================================
+
+The landed core with the comparator and pumps drawn, the model and the sequencer's benches was run
+from a clean clone and its logs, waveforms and extracted netlists were read. The cases E1 to E10
+came from that reading, and the cases N1 to N4 were found while mending them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - With noise present during calibration the model's start-up offset was 313.2 uV at ff_hot
+       sample 1, over 300 uV, because the fine step was 141 to 155 uV at the input at ff_hot.
+     - major
+     - FINE_STEP_FIX
+     - rows pump_fine_d0 and pump_fine_held at every corner, model_offset at every corner and
+       its three samples, pump_fine_step on the drawn pump, the planted reducer fault.
+   * - E2
+     - The 32-cycle preset left the reservoirs at 1.507 V against vpre 1.169 V at ff_hot, 0.921
+       against 0.962 V at tt and 0.770 against 0.818 V at ss_cold, so the model's steps and gain
+       were taken at a level the loop did not hold.
+     - major
+     - A unity-gain OTA on the replica's mid drives vpre while pre is high (design note 4.4)
+       and PRESET_SWITCH_FIX. The pump bench takes A_cal at the held correction and prints the
+       level held at DONE (design note 5.13).
+     - rows preset_settled at every corner and its four samples, vpre_stability.
+   * - E3
+     - The model's drift came from .meas readings with 7 digits, in steps of 1.25 uV.
+     - major
+     - Drift from the raw vectors of a 200-cycle hold after the last event (design note 5.13).
+     - model bench figures drift_input_uv and leak_slope_per_cycle at every corner and sample.
+   * - E4
+     - The start-up offset was fitted on cycles that carried the filters' release transient, and a
+       tied split was broken toward 0 uV.
+     - major
+     - The tester counts from 12 cycles after the release, and the fit takes the middle of the
+       whole range of equally good thresholds (design note 5.14). The modeshift bench averages
+       a whole window from its first connected cycle (design note 5.15).
+     - rows offset_span at every corner and its four samples, mode_shift; tests of
+       maziq/measure.py on tied splits.
+   * - E5
+     - A step is read as two readings, with sqrt(2) the spread of one: 6.06 uV at an ff_hot
+       sample.
+     - major
+     - The model prints resolution_step_uv, 3 sigma of the difference of two independent readings.
+     - row resolution_step at every corner and its three samples.
+   * - E6
+     - clk_b coupled 0.90 fF onto inn and 0.085 fF onto inp, and the sampled inputs carried -370
+       to -470 uV.
+     - major
+     - INPUT_FIX
+     - row input_shift at every corner; the model takes the clamped and connected shifts of its
+       own corner and sample.
+   * - E7
+     - At ff_hot the second pump pulse rose at 5.17 ns, inside the 6.30 ns decision.
+     - minor
+     - PULSE_FIX
+     - row pulse_margin at every corner.
+   * - E8
+     - The agreement figure included the fixed 96-cycle first fine window.
+     - minor
+     - The agreement bench prints coarse_error_pct for the cycles before lock.
+     - agreement bench at every corner.
+   * - E9
+     - The count saturates near 150 uA, while a gated domain's leakage at ff_hot can exceed it, and
+       the bypass measured 2.4 to 3.5 ohm at the crossings.
+     - observation
+     - None here. The range belongs to the second sense range and the drawn bypass to the drawing
+       of maziq_sense.
+     - listed in signoff/pending with the blocks not drawn yet.
+   * - E10
+     - ``make whole`` on a fresh clone stopped because it did not draw the layout that its
+       configuration names, and ``make supply-run`` had the same gap.
+     - major
+     - Both targets build the layout first.
+     - ``make whole`` on a fresh clone with an empty HOME.
+   * - N1
+     - The vpre followers ran at the replica chain's current, 9 nA at ss_cold, and sat 20 to 85 mV
+       above its mid.
+     - major
+     - The OTA buffer of E2 (design note 4.4).
+     - rows preset_settled and vpre_stability.
+   * - N2
+     - A buffer whose tail switches on with pre kicked the replica's mid by 250 mV through its
+       input device, and at ss_cold the chain restores it only at nA.
+     - major
+     - A 0.25 uA trickle holds the tail near its level and 1.8 pF holds mid (design note 4.4).
+     - row preset_settled at ss_cold and its samples.
+   * - N3
+     - Fitted on settled cycles, the nominal start-up offset at tt is 116 uV, where the fit over
+       the release transient had printed 0.
+     - major
+     - The fit of E4. The offset row now reads the calibration residual, which the fine step sets.
+     - row offset at every corner and its four samples.
+   * - N4
+     - The fine reservoirs' own leakage moves the held correction by under 0.01 uV at the input
+       over a window at ff_hot, while the drift bench reads DRIFT_BENCH uV there, so the model's
+       drift does not match the core's.
+     - minor
+     - DRIFT_FIX
+     - model bench drift_input_uv beside the drift bench's drift_uv at ff_hot.
