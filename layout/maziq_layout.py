@@ -553,28 +553,133 @@ def schematic_sizes(path):
     return sizes
 
 
+def tie_diode(cell, device):
+    """Joins the gate pad of a one-finger strip in li to the outer strip of the gate's net."""
+    xg = device.gate_x[0]
+    outer = device.region_x[0] if device.regions[0] == device.gates[0] else device.region_x[-1]
+    assert device.gates[0] in (device.regions[0], device.regions[-1])
+    box(cell, "li", min(xg, outer) - 85, device.pad_y - 165, max(xg, outer) + 85, device.pad_y + 165)
+    box(cell, "li", outer - 85, device.pad_y, outer + 85, device.y1 + device.width // 2)
+
+
+def well_row(cell, x, entries, place, gap, well_gap):
+    """Places pfet strips and n-well taps left to right, bottoms at 0.
+
+    entries hold (name, kind, size, regions, gates), or (None, net) for a tap,
+    which starts a new well unless the well already has the tap's net.
+    Returns the devices by name (a tap by its net) and the row height.
+    """
+    devices, wells, well_net = {}, [x - 250], None
+    for name, *spec in entries:
+        if name is None and well_net not in (None, spec[0]):
+            wells.append(x - gap + 250)
+            x += well_gap - gap
+            wells.append(x - 250)
+        if name is None:
+            well_net = spec[0]
+            key = spec[0] if spec[0] not in devices else spec[0] + "_tap"
+            devices[key] = Tap(cell, x, 0, "ntap", 500, spec[0])
+            x += 410 + gap
+            continue
+        kind, size, regions, gates = spec
+        x = place.get(name, x)
+        devices[name] = Mos(cell, x, 0, kind, size[0], size[1], regions, gates)
+        x = devices[name].x2 + gap
+    wells.append(x - gap + 250)
+    bridge(cell, [device for device in devices.values() if isinstance(device, Mos)])
+    height = max(device.y2 for device in devices.values())
+    for left, right in zip(wells[::2], wells[1::2]):
+        box(cell, "nwell", left, -250, right, height + 250)
+    return devices, height
+
+
+def track_rows(points, reach):
+    """Packs the nets of a channel into rows of tracks, from the bottom up.
+
+    points lists (net, x, side) for every strap, side 1 for one from above;
+    reach lists (net, x) for spines and other ends. Nets that share a row keep
+    apart, and where straps of two nets come from opposite sides within a li
+    pitch, the net from below gets the lower row.
+    """
+    places = {}
+    for net, x, _ in points:
+        places.setdefault(net, []).append(x)
+    for net, x in reach:
+        places.setdefault(net, []).append(x)
+    spans = {net: (min(xs) - 185, max(xs) + 185) for net, xs in places.items()}
+    below = {net: set() for net in places}
+    for net, x, side in points:
+        for other, other_x, other_side in points:
+            if other != net and side == 0 and other_side == 1 and abs(x - other_x) < 340:
+                below[other].add(net)
+    rows, row_of = [], {}
+    pending = sorted(places, key=lambda net: spans[net][0])
+    while pending:
+        ready = [net for net in pending if below[net] <= set(row_of)]
+        assert ready, pending
+        net = ready[0]
+        pending.remove(net)
+        start = max([row_of[other] + 1 for other in below[net]], default=0)
+        for index in range(start, len(rows) + 1):
+            if index == len(rows):
+                rows.append([])
+            left, right = spans[net]
+            if all(right + 140 <= spans[other][0] or spans[other][1] + 140 <= left for other in rows[index]):
+                rows[index].append(net)
+                row_of[net] = index
+                break
+    return rows
+
+
+def join_landings(cell, channel, drops):
+    """Drops strips from both sides of a channel onto their tracks.
+
+    A strip from above that lands within a via of a strip of its net from
+    below joins it with a li jog on the track, because two via stacks there
+    break the mcon and via rules.
+    """
+    landed = []
+    for net, x, y in drops:
+        near = [other_x for other, other_x, other_y in landed
+                if other == net and 0 < abs(other_x - x) < 460 and other_y < channel.bottom < y]
+        if near:
+            track = channel.track_y[net]
+            strap(cell, x, y, track)
+            box(cell, "li", min(x, near[0]) - 85, track - 85, max(x, near[0]) + 85, track + 85)
+        else:
+            landed.append((net, x, y))
+    drop_all(channel, landed)
+
+
 def draw_pump(layout, sizes):
     cell = layout.create_cell("maziq_pump")
     upper = layout.create_cell("maziq_pump_p")
+    lower = layout.create_cell("maziq_pump_n")
+    levels = layout.create_cell("maziq_pump_levels")
 
     # sizes from the schematic
     logic_p, logic_n = sizes["XDP1P"], sizes["XDP1N"]
     enable, diode_p, chain, diode_n = sizes["XLE"], sizes["XLPD"], sizes["XLPA"], sizes["XLND"]
-    source_p, source_n = sizes["XSH"], sizes["XSL"]
-    hold_n, hold_p, preset = sizes["XH1"], sizes["XH1P"], sizes["XR1"]
+    divider, divider_middle = sizes["XQA"], sizes["XQB"]
+    fine_n, select_fine = sizes["XSL"], sizes["XSHF"]
+    hold_p, coarse_p, coarse_n = sizes["XH1P"], sizes["XCH"], sizes["XCL"]
+    preset_n, preset_p = sizes["XRN"], sizes["XRP"]
     reservoir, reservoirs = sizes["XCR1"], sum(name.startswith("XCR") for name in sizes)
     shunt, shunts = sizes["XCM1"], sum(name.startswith("XCM") for name in sizes)
     level_cap, gear_cap = sizes["XLCH"], sizes["XCG"]
 
     # Devices that share a strip must agree in size.
-    assert sizes["XGN"] == sizes["XH2"] == hold_n and sizes["XGP"] == sizes["XH2P"] == hold_p
-    assert sizes["XSLC"] == source_n and sizes["XSHC"] == source_p
+    assert sizes["XH1"] == sizes["XH2"] == sizes["XSLF"] == fine_n and sizes["XH2P"] == hold_p
+    assert sizes["XSH"] == hold_p and sizes["XSHC"] == sizes["XCS"] == coarse_p
+    assert sizes["XCT"] == sizes["XSLC"] == coarse_n
+    assert sizes["XQC"] == divider and sizes["XLPB"] == chain
     assert sizes["XLCL"] == level_cap and shunts == sum(name.startswith("XCN") for name in sizes)
     assert all(sizes[f"XCN{index + 1}"] == shunt for index in range(shunts))
 
     # drawing choices
     diode_fingers = 5
     enable_fingers = 2
+    preset_fingers = 2
     reservoir_rows = 2
     gap = 400
     well_gap = 1270 + 2 * 250
@@ -588,9 +693,6 @@ def draw_pump(layout, sizes):
 
     def alternate(first, second, count):
         return [(first, second)[index % 2] for index in range(count + 1)]
-
-    def length(size, gates):
-        return 2 * SD_END + len(gates) * size[1] + (len(gates) - 1) * SD_INNER
 
     # ==========================================================================
     # Reservoir rows, substrate taps below each
@@ -660,13 +762,15 @@ def draw_pump(layout, sizes):
     via_stack(cell, vcal_x, vcal_y, "met1", "met4")
 
     # ==========================================================================
-    # n row, gates down to its own channel, regions up to the middle channel
+    # n row, drawn in its own cell
     # ==========================================================================
+    # The hold, fine transfer and fine select nfets share one strip, so xfer is
+    # a single inner strip. The coarse nfets share another, ending on the stack.
     n_row = [
-        ("XR", "nfet_lvt", preset, ["vpre", "pstack", "vcal"], ["pre", "pre"]),
-        ("XH", "nfet_lvt", hold_n, ["vcal", "stack", "xfer", "gtop"], ["hold", "hold", "gear"]),
-        ("XSL", "nfet", source_n, ["xfer", "lsrc", "vss"], ["n1", "gear"]),
-        ("XSLF", "nfet", sizes["XSLF"], ["lsrc", "low"], ["gear_n"]),
+        ("XDRN", "nfet", logic_n, ["pre_n", "vss"], ["pre"]),
+        ("XRN", "nfet_lvt", preset_n, ["vpre", "vcal"], ["pre"]),
+        ("XH", "nfet_lvt", fine_n, ["vcal", "stack", "xfer", "lsrc", "lfine"], ["hold", "hold", "n1", "gear_n"]),
+        ("XC", "nfet", coarse_n, ["stack", "lcor", "lsrc", "vss"], ["n1", "gear", "gear"]),
         ("XDP1N", "nfet", logic_n, ["p1_n", "vss"], ["p1"]),
         ("XDGN", "nfet", logic_n, ["vss", "gear_n"], ["gear"]),
         ("XDHIN", "nfet", logic_n, ["hold", "vss"], ["hold_n"]),
@@ -674,163 +778,189 @@ def draw_pump(layout, sizes):
         ("XLND", "nfet_lvt", finger(diode_n, diode_fingers), alternate("vss", "low", diode_fingers),
          ["low"] * diode_fingers),
     ]
-    inner = {"pstack", "hold_x"}
-    n_gate_nets = [("p1", "pre"), ("p2", "hold"), ("n1", "hold_n", "n2"), ("gear", "low"), "gear_n"]
-    gate_channel = Channel(cell, vcal_y + 400, n_gate_nets)
-    n_y = gate_channel.top + 800
+    hold_start = res_x + 4460
     x = res_x
     n_devices = {}
     for name, kind, size, regions, gates in n_row:
-        n_devices[name] = Mos(cell, x, n_y, kind, size[0], size[1], regions, gates)
+        x = hold_start if name == "XH" else x
+        n_devices[name] = Mos(lower, x, 0, kind, size[0], size[1], regions, gates)
         x = n_devices[name].x2 + gap
-    n_taps = [Tap(cell, x, n_y, "ptap", 500), Tap(cell, res_x - 1000, n_y, "ptap", 500),
-              Tap(cell, res_right - 1400, n_y, "ptap", 500)]
-    bridge(cell, list(n_devices.values()))
-    n_top = max(device.y2 for device in n_devices.values())
-    drop_all(gate_channel, [(net, xg, device.pad_y) for device in n_devices.values()
-                            for net, xg in zip(device.gates, device.gate_x)])
-
-    # middle channel, n regions from below and p regions from above
-    middle_nets = [("vpre", "low"), ("vcal", "hold"), ("stack", "hold_n"), ("xfer", "gear_n"),
-                   ("gtop", "p1_n"), "vss", ("lsrc", "mid"), "vdd", ("hsrc", "high"), "top"]
-    middle = Channel(cell, n_top + 400, middle_nets)
-    drops = [(net, xr, device.y2) for device in n_devices.values()
-             for net, xr in zip(device.regions, device.region_x) if net not in inner]
-    drops += [("vss", tap.region_x[0], tap.y2) for tap in n_taps]
+    n_taps = [Tap(lower, x, 0, "ptap", 500), Tap(lower, res_x - 1000, 0, "ptap", 500),
+              Tap(lower, res_right - 1400, 0, "ptap", 500)]
+    bridge(lower, list(n_devices.values()))
+    n_height = max(device.y2 for device in n_devices.values())
 
     # ==========================================================================
     # p row, drawn with gates down in its own cell and mirrored
     # ==========================================================================
-    # The hold and gear pfets share one strip over their nfet partners, and the
-    # transfer switch XSH starts where XSL does, so the xfer strips of both rows
-    # land on one short track.
-    hold_gates = ["hold_n", "hold_n", "gear_n"]
-    cluster_x = n_devices["XSL"].x1 - gap - length(hold_p, hold_gates)
-    enable_x = cluster_x - gap - length(enable, ["vss"] * enable_fingers)
+    # The hold pfets end on xfer where XH has it, and the fine transfer pfet
+    # starts there, so the three xfer strips land on one short track.
+    hold_x = n_devices["XH"].region("xfer")[0] - (SD_END + 2 * hold_p[1] + SD_INNER + SD_INNER // 2)
+    preset_x = hold_x - gap - (2 * SD_END + preset_fingers * preset_p[1] + SD_INNER)
     p_row = [
-        ("XLE", "pfet", finger(enable, enable_fingers), ["vdd", "top", "vdd"], ["vss"] * enable_fingers),
-        ("XHP", "pfet_lvt", hold_p, ["vcal", "stack", "xfer", "gtop"], hold_gates),
-        ("XSH", "pfet", source_p, ["xfer", "hsrc", "vdd"], ["p1_n", "gear_n"]),
-        ("XSHF", "pfet", sizes["XSHF"], ["hsrc", "high"], ["gear"]),
+        (None, "vdd"),
+        ("XDRP", "pfet", logic_p, ["pre_n", "vdd"], ["pre"]),
+        ("XRP", "pfet_lvt", finger(preset_p, preset_fingers), ["vcal", "vpre", "vcal"], ["pre_n"] * preset_fingers),
+        ("XHP", "pfet_lvt", hold_p, ["vcal", "stack", "xfer", "hsrc"], ["hold_n", "hold_n", "p1_n"]),
+        ("XCP", "pfet", coarse_p, ["vdd", "hsrc", "hcor", "stack"], ["gear_n", "gear_n", "p1_n"]),
+        (None, "hsrc"),
+        ("XSHF", "pfet", select_fine, ["hsrc", "hfine"], ["gear"]),
+        (None, "vdd"),
         ("XDP1P", "pfet", logic_p, ["p1_n", "vdd"], ["p1"]),
         ("XDGP", "pfet", logic_p, ["vdd", "gear_n"], ["gear"]),
         ("XDHIP", "pfet", logic_p, ["hold", "vdd"], ["hold_n"]),
         ("XDHP", "pfet", logic_p, ["vdd", "hold_x", "hold_n"], ["p2", "n2"]),
+        ("XLE", "pfet", finger(enable, enable_fingers), ["vdd", "top", "vdd"], ["vss"] * enable_fingers),
         (None, "vdd"),
         (None, "top"),
         ("XLPD", "pfet_lvt", finger(diode_p, diode_fingers), alternate("top", "high", diode_fingers),
          ["high"] * diode_fingers),
+    ]
+    start = preset_x - 2 * gap - (2 * SD_END + logic_p[1]) - 410
+    p_devices, p_height = well_row(upper, start, p_row, {"XRP": preset_x, "XHP": hold_x}, gap, well_gap)
+
+    # ==========================================================================
+    # Source-level row, drawn with gates down in its own cell and mirrored
+    # ==========================================================================
+    # Every device here is a diode with its gate tied to its right strip in li,
+    # so only the strips reach the channel below. Each well holds its source.
+    level_row = [
         (None, "high"),
         ("XLPA", "pfet_lvt", chain, ["high", "mid"], ["mid"]),
+        ("XQA", "pfet_lvt", divider, ["high", "hfine"], ["hfine"]),
+        (None, "hfine"),
+        ("XQB", "pfet_lvt", divider_middle, ["hfine", "lfine"], ["lfine"]),
+        (None, "lfine"),
+        ("XQC", "pfet_lvt", divider, ["lfine", "low"], ["low"]),
         (None, "mid"),
         ("XLPB", "pfet_lvt", chain, ["mid", "low"], ["low"]),
     ]
-    place = {"XLE": enable_x, "XHP": cluster_x}
-    place.update({name: n_devices[partner].x1 for name, partner in (
-        ("XSH", "XSL"), ("XSHF", "XSLF"), ("XDP1P", "XDP1N"), ("XDGP", "XDGN"), ("XDHIP", "XDHIN"),
-        ("XDHP", "XDHN"))})
-    x = enable_x
-    p_devices, wells = {}, [x - 250]
-    for name, *spec in p_row:
-        if name is None and spec[0] != "vdd":
-            wells.append(x - gap + 250)
-            x += well_gap - gap
-            wells.append(x - 250)
-        if name is None:
-            p_devices[spec[0]] = Tap(upper, x, 0, "ntap", 500, spec[0])
-            x += 410 + gap
-            continue
-        kind, size, regions, gates = spec
-        x = place.get(name, x)
-        p_devices[name] = Mos(upper, x, 0, kind, size[0], size[1], regions, gates)
-        x = p_devices[name].x2 + gap
-    wells.append(x - gap + 250)
-    bridge(upper, list(p_devices.values()))
-    p_height = max(device.y2 for device in p_devices.values())
-    for left, right in zip(wells[::2], wells[1::2]):
-        box(upper, "nwell", left, -250, right, p_height + 250)
-
-    p_y = middle.top + 400 + p_height
-    cell.insert(db.CellInstArray(upper.cell_index(), db.Trans(db.Trans.M0, 0, p_y)))
-    drops += [(net, xr, p_y - device.y2) for device in p_devices.values()
-              for net, xr in zip(device.regions, device.region_x) if net not in inner]
-
-    # A p strip that lands within a via of its n partner's strip on the same
-    # net joins it with a li jog, because two via stacks there break the
-    # mcon and via rules.
-    landed = []
-    for net, x, y in drops:
-        near = [other_x for other, other_x, other_y in landed
-                if other == net and 0 < abs(other_x - x) < 460 and other_y < middle.bottom < y]
-        if near:
-            track = middle.track_y[net]
-            strap(cell, x, y, track)
-            box(cell, "li", min(x, near[0]) - 85, track - 85, max(x, near[0]) + 85, track + 85)
-        else:
-            landed.append((net, x, y))
-    drop_all(middle, landed)
-
-    # channel above the p row for its gates
-    p_gate_nets = [("p1", "mid"), ("gear", "low"), "hold_n", ("gear_n", "p2"), ("p1_n", "n2"), ("vss", "high")]
-    top_channel = Channel(cell, p_y + 800, p_gate_nets)
-    drop_all(top_channel, [(net, xg, p_y - device.pad_y) for device in p_devices.values()
-                           if isinstance(device, Mos) for net, xg in zip(device.gates, device.gate_x)])
-
-    # ==========================================================================
-    # Source-level and gear capacitors above the gate channel of the p row
-    # ==========================================================================
-    cap_y = top_channel.top + plate_clear + 200
-    low_x = n_devices["XDHN"].gate_x[1] + 2 * SPINE_STEP
-    high_x = p_devices["XLPA"].gate_x[0] - SPINE_STEP - 100
-    gtop_x = n_devices["XH"].region("gtop")[0]
-    level_left = low_x - level_cap[0] // 2
-    plates = {
-        "gtop": (gtop_x - gear_cap[0] // 2 // 5 * 5, gear_cap),
-        "low": (level_left, level_cap),
-        "high": (max(level_left + level_cap[0] + mim_gap, high_x - level_cap[0] // 2), level_cap),
-    }
-    for net, (x, (width, height)) in plates.items():
-        mim(cell, x, cap_y, width, height)
-    plates_right = plates["high"][0] + level_cap[0]
-    vss_riser = vcal_x + SPINE_STEP
-    box(cell, "met3", vss_riser - 200, cap_y - 140, plates_right + 140, cap_y + level_cap[1] + 140)
-    height = cap_y + level_cap[1] + 140 + edge
+    level_devices, level_height = well_row(levels, 0, level_row, {}, gap, well_gap)
+    for device in level_devices.values():
+        if isinstance(device, Mos):
+            tie_diode(levels, device)
+    level_x = res_x + 1000
 
     # ==========================================================================
     # Risers between the channels
     # ==========================================================================
-    channels = {"gate": gate_channel, "middle": middle, "top": top_channel}
-    logic_gate = lambda name: n_devices[name].gate_x
-    risers = [
-        ("vcal", vcal_x, ["middle"], vcal_y, None),
-        ("vss", vss_riser, ["middle", "top"], None, cap_y),
-        ("hold", n_devices["XH"].gate_x[1] + SPINE_STEP, ["gate", "middle"], None, None),
-        ("p1_n", p_devices["XSH"].gate_x[0], ["middle", "top"], None, None),
-        ("gear_n", n_devices["XSLF"].gate_x[0], ["gate", "middle", "top"], None, None),
-        ("p1", logic_gate("XDP1N")[0], ["gate", "top"], None, None),
-        ("gear", logic_gate("XDGN")[0], ["gate", "top"], None, None),
-        ("hold_n", logic_gate("XDHIN")[0], ["gate", "middle", "top"], None, None),
-        ("p2", logic_gate("XDHN")[0], ["gate", "top"], None, None),
-        ("n2", logic_gate("XDHN")[1] + SPINE_STEP, ["gate", "top"], None, None),
-        ("low", low_x, ["gate", "middle", "top"], None, None),
-        ("high", high_x, ["middle", "top"], None, None),
-        ("mid", p_devices["XLPA"].gate_x[0], ["middle", "top"], None, None),
+    # Each net asks for a place near its strips, and the places are then
+    # pushed apart to the spine pitch, left to right.
+    n_gate = lambda name, index=0: n_devices[name].gate_x[index]
+    p_gate = lambda name, index=0: p_devices[name].gate_x[index]
+    wanted = [
+        ("vss", vcal_x + SPINE_STEP, ["middle", "top"]),
+        ("pre", n_gate("XDRN"), ["gate", "top"]),
+        ("pre_n", p_gate("XRP"), ["middle", "top"]),
+        ("hold", n_gate("XH", 1) + SPINE_STEP, ["gate", "middle"]),
+        ("p1_n", p_gate("XHP", 2), ["middle", "top"]),
+        ("gear_n", n_gate("XH", 3), ["gate", "middle", "top"]),
+        ("lfine", n_devices["XH"].region("lfine")[0] + SPINE_STEP, ["middle", "top"]),
+        ("hfine", p_devices["XSHF"].region("hfine")[0], ["middle", "top"]),
+        ("p1", n_gate("XDP1N"), ["gate", "top"]),
+        ("gear", n_gate("XDGN"), ["gate", "top"]),
+        ("hold_n", n_gate("XDHIN"), ["gate", "middle", "top"]),
+        ("p2", n_gate("XDHN"), ["gate", "top"]),
+        ("n2", n_gate("XDHN", 1) + SPINE_STEP, ["gate", "top"]),
+        ("low", n_devices["XLND"].region("low")[0], ["gate", "middle", "top"]),
+        ("high", p_devices["XLPD"].region("high")[0], ["middle", "top"]),
+        ("stack", n_devices["XC"].region("stack")[0], []),
     ]
-    placed = sorted(x for _, x, _, _, _ in risers)
-    assert all(right - left >= SPINE_STEP for left, right in zip(placed, placed[1:])), placed
-    for net, x, names, low, high in risers:
+    risers, last = [], vcal_x
+    for net, x, names in sorted(wanted, key=lambda entry: entry[1]):
+        x = max(x, last + SPINE_STEP)
+        risers.append((net, x, names))
+        last = x
+    stack_x = next(x for net, x, _ in risers if net == "stack")
+    risers = [entry for entry in risers if entry[2]]
+
+    # ==========================================================================
+    # Channels, rows of tracks packed from the strips that land on them
+    # ==========================================================================
+    # The n row sits on the gate channel, the p row on the middle channel and
+    # the level row on the top channel, so each height follows the one below.
+    unrouted = ("hold_x", "xfer")
+    gate_points = [(net, xg, 1) for device in n_devices.values() for net, xg in zip(device.gates, device.gate_x)]
+    middle_points = [(net, xr, 0) for device in list(n_devices.values()) + n_taps
+                     for net, xr in zip(device.regions, device.region_x) if net not in unrouted]
+    middle_points += [(net, xr, 1) for device in p_devices.values()
+                      for net, xr in zip(device.regions, device.region_x) if net not in unrouted]
+    top_points = [(net, xg, 0) for device in p_devices.values() if isinstance(device, Mos)
+                  for net, xg in zip(device.gates, device.gate_x)]
+    top_points += [(net, level_x + xr, 1) for device in level_devices.values()
+                   for net, xr in zip(device.regions, device.region_x)]
+    reach = {"gate": [], "middle": [("vcal", vcal_x), ("vss", vss_x), ("stack", stack_x)], "top": []}
+    for net, x, names in risers:
+        for name in names:
+            reach[name].append((net, x))
+
+    gate_channel = Channel(cell, vcal_y + 400, track_rows(gate_points, reach["gate"]))
+    n_y = gate_channel.top + 800
+    middle = Channel(cell, n_y + n_height + 400, track_rows(middle_points, reach["middle"]))
+    p_y = middle.top + 400 + p_height
+    top_channel = Channel(cell, p_y + 800, track_rows(top_points, reach["top"]))
+    level_y = top_channel.top + 400 + level_height
+    cell.insert(db.CellInstArray(lower.cell_index(), db.Trans(0, n_y)))
+    cell.insert(db.CellInstArray(upper.cell_index(), db.Trans(db.Trans.M0, 0, p_y)))
+    cell.insert(db.CellInstArray(levels.cell_index(), db.Trans(db.Trans.M0, level_x, level_y)))
+    channels = {"gate": gate_channel, "middle": middle, "top": top_channel}
+
+    # strips onto the tracks
+    drop_all(gate_channel, [(net, xg, n_y + device.pad_y) for device in n_devices.values()
+                            for net, xg in zip(device.gates, device.gate_x)])
+    join_landings(cell, middle,
+                  [(net, xr, n_y + device.y2) for device in list(n_devices.values()) + n_taps
+                   for net, xr in zip(device.regions, device.region_x) if net not in unrouted] +
+                  [(net, xr, p_y - device.y2) for device in p_devices.values()
+                   for net, xr in zip(device.regions, device.region_x) if net not in unrouted])
+
+    # xfer crosses the middle channel in one li strap between the inner strips
+    # of XH and XHP, straight above each other, and takes no track.
+    xfer_x = n_devices["XH"].region("xfer")[0]
+    assert p_devices["XHP"].region("xfer") == [xfer_x]
+    strap(cell, xfer_x, n_y + n_devices["XH"].y2, p_y - p_devices["XHP"].y2)
+    join_landings(cell, top_channel,
+                  [(net, xg, p_y - device.pad_y) for device in p_devices.values() if isinstance(device, Mos)
+                   for net, xg in zip(device.gates, device.gate_x)] +
+                  [(net, level_x + xr, level_y - device.y2) for device in level_devices.values()
+                   for net, xr in zip(device.regions, device.region_x)])
+
+    # ==========================================================================
+    # Source-level and gear capacitors over the level row
+    # ==========================================================================
+    cap_y = top_channel.top + plate_clear + 200
+    lfine_x = next(x for net, x, _ in risers if net == "lfine")
+    hfine_x = next(x for net, x, _ in risers if net == "hfine")
+    vss_riser = next(x for net, x, _ in risers if net == "vss")
+    low_left = lfine_x - 200
+    plates = {
+        "stack": (low_left - mim_gap - gear_cap[0], gear_cap),
+        "lfine": (low_left, level_cap),
+        "hfine": (low_left + level_cap[0] + mim_gap, level_cap),
+    }
+    for net, (x, (width, height)) in plates.items():
+        mim(cell, x, cap_y, width, height)
+    plates_right = plates["hfine"][0] + level_cap[0]
+    box(cell, "met3", vss_riser - 200, cap_y - 140, plates_right + 140, cap_y + level_cap[1] + 140)
+    height = cap_y + level_cap[1] + 140 + edge
+
+    riser(cell, "vcal", vcal_x, [middle], vcal_y)
+    for net, x, names in risers:
         for name in names:
             channels[name].extend(net, x)
-        riser(cell, net, x, [channels[name] for name in names], low, high)
+        riser(cell, net, x, [channels[name] for name in names], None, cap_y if net == "vss" else None)
 
-    # capacitor top plates down on met4
-    for net, x in (("low", low_x), ("high", high_x)):
-        y = top_channel.track_y[net]
-        box(cell, "met4", x - 200, y, x + 200, cap_y + 500)
-        via_stack(cell, x, y, "met3", "met4")
-    box(cell, "met4", gtop_x - 200, middle.track_y["gtop"], gtop_x + 200, cap_y + 500)
-    via_stack(cell, gtop_x, middle.track_y["gtop"], "met2", "met4")
-    middle.extend("gtop", gtop_x)
+    # capacitor top plates down on met4, jogging over the level row
+    jog_y = top_channel.top + 300
+    for net, x, channel, bottom in (("lfine", lfine_x, top_channel, "met3"), ("hfine", hfine_x, top_channel, "met3"),
+                                    ("stack", stack_x, middle, "met2")):
+        left = plates[net][0] + 200
+        y = channel.track_y[net]
+        via_stack(cell, x, y, bottom, "met4")
+        box(cell, "met4", x - 200, y - 310, x + 200, jog_y + 200)
+        box(cell, "met4", min(x, left) - 200, jog_y - 200, max(x, left) + 200, jog_y + 200)
+        box(cell, "met4", left - 200, jog_y - 200, left + 200, cap_y + 500)
+    middle.extend("stack", stack_x)
 
     # vss from the reservoir up the right edge
     box(cell, "met1", vss_x - 200, edge, vss_x + 200, middle.track_y["vss"])
