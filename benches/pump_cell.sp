@@ -1,6 +1,6 @@
-maziq pump cell bench: coarse and fine step per event
+maziq pump cell bench: coarse and fine step per event, preset from the rails
 * ------------------------------------------------------------------------------
-* pump_cell.sp : one pump, coarse and fine steps
+* pump_cell.sp : one pump's steps, and the preset from either rail
 * ------------------------------------------------------------------------------
 
 * ==============================================================================
@@ -49,9 +49,21 @@ Rpr    pre_s  pre    100
 * ==============================================================================
 XDUT   vcal   p1 p2 n1 n2 gear pre vpre vdd 0 maziq_pump
 
+* ==============================================================================
+* Preset from the rails
+* ==============================================================================
+* Two more pumps start with their reservoirs on vss and on vdd and are preset
+* for 32 cycles from an ideal source at the midpoint of the levels.
+Bref   vref   0      V = 0.5 * (v(xdut.high) + v(xdut.low))
+Vprr   prr_s  0      pwl(0 {vdd} 800n {vdd} 800.2n 0)
+Rprr   prr_s  prr    100
+XLOW   vlow   0 0 0 0 0 prr vref vdd 0 maziq_pump
+XHIGH  vhigh  0 0 0 0 0 prr vref vdd 0 maziq_pump
+.ic v(vlow)=0 v(vhigh)={vdd}
+
 .control
 set num_threads=1
-save vcal
+save vcal vlow vhigh vref
 tran 0.1n 1420n 0 0.5n
 
 * vcal is read 14 ns after a rise, before the next first pulse
@@ -60,6 +72,9 @@ meas tran c4 find v(vcal) at=1114n
 meas tran c8 find v(vcal) at=1214n
 meas tran f4 find v(vcal) at=1314n
 meas tran f8 find v(vcal) at=1414n
+meas tran pl find v(vlow) at=799n
+meas tran ph find v(vhigh) at=799n
+meas tran pr find v(vref) at=799n
 
 let coarse_up   = 1e6*(c4-c0)/4
 let coarse_down = 1e6*(c4-c8)/4
@@ -68,6 +83,8 @@ let fine_down   = 1e6*(f4-f8)/4
 let coarse_step = (coarse_up+coarse_down)/2
 let fine_step   = (fine_up+fine_down)/2
 let gear_ratio  = coarse_step/fine_step
+let preset_low  = 1e3*(pl-pr)
+let preset_high = 1e3*(ph-pr)
 
 echo "coarse_step_uv = $&coarse_step"
 echo "coarse_up_uv = $&coarse_up"
@@ -75,5 +92,7 @@ echo "coarse_down_uv = $&coarse_down"
 echo "fine_step_uv = $&fine_step"
 echo "gear_ratio = $&gear_ratio"
 echo "preset_v = $&c0"
+echo "preset_from_vss_mv = $&preset_low"
+echo "preset_from_vdd_mv = $&preset_high"
 .endc
 .end
