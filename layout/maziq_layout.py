@@ -778,6 +778,7 @@ def draw_pump(layout, sizes):
         ("XLND", "nfet_lvt", finger(diode_n, diode_fingers), alternate("vss", "low", diode_fingers),
          ["low"] * diode_fingers),
     ]
+    # XH starts late enough for XDRP and XRP to fit left of its p partner.
     hold_start = res_x + 4460
     x = res_x
     n_devices = {}
@@ -793,8 +794,8 @@ def draw_pump(layout, sizes):
     # ==========================================================================
     # p row, drawn with gates down in its own cell and mirrored
     # ==========================================================================
-    # The hold pfets end on xfer where XH has it, and the fine transfer pfet
-    # starts there, so the three xfer strips land on one short track.
+    # XH2P, XH1P and XSH share one strip whose xfer strip sits straight above
+    # that of XH, so one li strap joins the two.
     hold_x = n_devices["XH"].region("xfer")[0] - (SD_END + 2 * hold_p[1] + SD_INNER + SD_INNER // 2)
     preset_x = hold_x - gap - (2 * SD_END + preset_fingers * preset_p[1] + SD_INNER)
     p_row = [
