@@ -460,69 +460,99 @@ source span alone, and not on the common mode of the reservoirs.
 6.6 Step calculation
 --------------------
 
-A share moves one reservoir by C_x (V_s - v_cal) / (C_x + C_r), where V_s is the level the
-transfer node reaches. The event of both pumps moves vcp - vcn by C_x (V_H - V_L) / C_r, and the
-comparator sees A_cal times that. V_H - V_L is the span plus the feedthrough of the source
-switches, which leaves the transfer node 0.07 to 0.22 V outside each source level.
+A share moves one reservoir by C_x (V_s - v_cal) / (C_x + C_r) plus the charge that the switches
+leave on the transfer node, where V_s is the level the node reaches. The event of both pumps moves
+vcp - vcn by the sum of an up step on one reservoir and a down step on the other, and the
+comparator sees A_cal times that. C_r is about 14 pF in simulation (eight lvt nfet units of
+20 x 8 um and, over them, a cap_mim_m3_1 and a cap_mim_m3_2 of 20 x 8 um each), read from the
+step that 1 fF more on the transfer node adds (schematic, pump cell deck at tt).
 
-The reservoir holds eight lvt nfet units of 20 x 8 um (about 10.8 pF) and, over them, a
-cap_mim_m3_1 and a cap_mim_m3_2 of 20 x 8 um each (5.3 pF in all), so C_r is about 16 pF. In the
-coarse gear C_x is the 6.1 fF gear capacitor plus the parasitic of the transfer node, about 1.5 fF
-of devices on the schematic. At tt this gives 0.333 x 7.6 fF x 1.8 V / 16 pF = 280 uV, and the
-bench reads about 400 uV, because the feedthrough and the share add to the nominal span.
+The pump has two transfer nodes. The fine gear charges xfer, which carries only the fine switches
+and the first hold switches, from hfine or lfine. The coarse gear charges the stack node between
+the two hold switch pairs from the rails, through the gear capacitor's own switches, and xfer
+from the rails as well. In the fine gear the coarse switches are open, so the stack node only
+returns to vcal at each share and carries no charge of its own.
 
-The bench gives the figures below at the input (``signoff sim signoff/maziq.toml pump --corner
-C``, schematic pumps, extracted comparator). At ss_cold the bench did not finish within 30
-minutes under sign-off, so that row comes from the same deck with the comparator's schematic, a
-shorter hold and the model files included by hand.
+The fine step is C_x (hfine - vcal) / C_r plus the kick of the fine switches as they open. C_x is
+about 1.0 fF of devices and 1.25 fF of wiring on the drawn pump, and hfine - mid is 0.12 V at tt.
+At ff_hot the kick of the lvt transfer pfet lifts xfer by about 0.25 V after it has reached hfine,
+which is more than hfine - vcal itself (pump cell deck, extracted pump, waveform).
 
-========= ====== ====== ========= =========== =========== =========== ===========
-Corner    A_cal  D, mV  Span, V   Coarse, D 0 Coarse held Fine, D 0   Fine held
-========= ====== ====== ========= =========== =========== =========== ===========
-tt        0.317  63.1   1.215     373 uV      360 uV      55 uV       54 uV
-ss_cold   0.292  68.5   1.030     309 uV      301 uV      38 uV       41 uV
-ff_hot    0.336  59.6   1.501     400 uV      386 uV      61 uV       65 uV
-========= ====== ====== ========= =========== =========== =========== ===========
+The figures below are printed by the pump bench at the input (``signoff sim
+signoff/maziq.toml pump --corner C``, extracted comparator and pumps, run folders
+build/signoff/pf_a7_tt, pf_a7_ss_cold and pf_a7_ff_hot). Away and back are the two fine sums at
++/-D, and R2 is 1.25 x 400 uV x the relative difference of away and back / 8.
 
-The span is that of the fine chain, and the coarse gear spans VDD. The held columns give the smaller
-coarse event and the larger fine event at +/-D. The coarse step spreads by 1.3 over the corners,
-within the plan's 3.4. Settling takes about 12 + 20 mV / s_c + 65 cycles for a coarse step s_c,
-so 143 cycles at ss_cold, 132 at tt and 128 at ff_hot on the bench's figures, with the reservoirs
-at vpre. After lock, two coarse steps of error (at most 800 uV) are within the first fine
-window's reach of 36 events at the fine step. The drift of the held correction over 200 cycles at
-ff_hot was -0.4 uV at the input, in a run of the bench that still held for 200 cycles.
+========= ====== =========== =========== =========== =========== ======= ======= ====== =========== ==========
+Corner    A_cal  Coarse, D 0 Coarse held Fine, D 0   Fine held   Away    Back    R2     Drift, 200  Span, V
+========= ====== =========== =========== =========== =========== ======= ======= ====== =========== ==========
+tt        0.317  473 uV      452 uV      22.4 uV     26.6 uV     18.2 uV 26.6 uV 11.8   0.0 uV      1.216
+ss_cold   0.292  389 uV      376 uV      14.2 uV     17.7 uV     11.0 uV 17.7 uV 14.6   0.0 uV      1.054
+ff_hot    0.337  471 uV      450 uV      25.1 uV     30.1 uV     20.1 uV 30.1 uV 12.5   0.0 uV      1.455
+========= ====== =========== =========== =========== =========== ======= ======= ====== =========== ==========
+
+The span is that of the chain (high - low), and the fine levels take 0.250, 0.243 and 0.214 V of
+it (extracted pump, operating point). The coarse step spreads by 1.21 over the corners. The
+drift column is the bench's 16-cycle hold scaled to 200 cycles, which reads below the 1.25 uV
+resolution of its measures. One pump bench run at ss_cold took 153 s of CPU time.
 
 6.7 Fine step
 -------------
 
-The fine event must stay within 40 uV at the input. It is set by the parasitic of the transfer
-node, C_p (V_H - V_L) / C_r, about 1.7 fF with the feedthrough on the schematic. For 40 uV at ff_hot
-(A_cal 0.34, 1.85 V including feedthrough) C_p / C_r must be below 6.4e-5, so C_r above 27 pF, and
-the drawn pump adds 2.6 fF of wiring to the node (7.1). Two attempts were recorded.
+The fine event must stay within 40 uV at the input. On the pump drawn before this note it was set
+by the parasitic of the transfer node, C_p (V_H - V_L) / C_r, and the drawn pump added 2.6 fF of
+wiring to the node (7.1). Three attempts were recorded with that structure.
 
 1. Coarse and fine gear from the rails, with the pfet hold switches of 6.4 and no MIM over the
    reservoir: 113 uV at D = 0 and 120 uV held at tt, with a coarse event of 616 uV (pump bench
    deck with a shortened hold, outside sign-off).
 2. Fine gear from the chain, coarse from the rails (6.5), with the MIM capacitors over the
-   reservoir: 53 uV at D = 0 and 58 uV held at tt, 38 and 41 uV at ss_cold (same deck), and
-   the figures of the table in 6.6 under sign-off.
-
+   reservoir: 53 uV at D = 0 and 58 uV held at tt, 38 and 41 uV at ss_cold (same deck).
 3. The pump drawn again with the transfer node's strips shared (7.6), 2.66 fF of wiring on
-   xfer. On the extracted pump the bench gives the figures below (``signoff sim
-   signoff/maziq.toml pump``, run folder build/signoff/me_p1, extracted comparator and pumps).
+   xfer: 107, 75 and 141 uV at D = 0 and 116, 81 and 150 uV held at tt, ss_cold and ff_hot
+   (``signoff sim signoff/maziq.toml pump``, run folder build/signoff/me_p1, extracted
+   comparator and pumps).
 
-   ========= ====== =========== =========== =========== ===========
-   Corner    A_cal  Coarse, D 0 Coarse held Fine, D 0   Fine held
-   ========= ====== =========== =========== =========== ===========
-   tt        0.317  508 uV      485 uV      107 uV      115 uV
-   ss_cold   0.294  392 uV      384 uV      76 uV       81 uV
-   ff_hot    0.336  570 uV      551 uV      141 uV      150 uV
-   ========= ====== =========== =========== =========== ===========
+The later attempts used a copy of the pump cell deck outside sign-off, with three pumps preset at
+the midpoint of their levels and 30 mV above and below it, except where the pump bench is named.
+Figures are per reservoir unless they are input-referred.
 
-The fine rows stay unmet, with 76 to 150 uV against 40 uV, and stand in the pending list. The
-coarse step spreads by 1.45 over the corners on the drawn pump, within the plan's 3.4. A smaller
-C_p needs the gear switches off the transfer node, for example a second transfer path for the
-gear capacitor, and the 0.87 fF between xfer and gtop (7.1) taken out of the drawing.
+4. The gear switches taken off xfer (schematic). The fine step at tt fell from 73 to 53 uV. With
+   ideal fine levels at mid +/- d it was 9.3, 17.9, 24.9, 32.7 and 52.9 uV for d = 0, 0.1, 0.2,
+   0.3 and 0.6 V, so the kick of the switches alone gives 9 uV and 1 fF on xfer gives 72 uV per
+   volt of d. The difference between the steps at +30 and -30 mV stayed 13 uV whatever d, and
+   most of it came from the hold pfet on xfer, whose channel charge left on xfer grows with vcal.
+   With an nfet alone there it was 4.5 uV, with a pfet alone 5.8 uV.
+5. The structure of 6.6, first drawn (extracted): fine levels from three equal diodes (a sixth of
+   the span either side of mid), coarse gear on the stack node, xfer on a track of the middle
+   channel. The fine step was 56, 44 and 71 uV at tt, ss_cold and ff_hot, with 1.64 fF of wiring
+   on xfer, mostly the li straps of xfer and of its neighbours stack, lsrc and hsrc running side
+   by side to their tracks.
+6. xfer as one li strap across the middle channel (7.1): 1.20 fF of wiring, 50, 40 and 62 uV
+   (extracted). At ff_hot that is 42 uV at the input.
+7. The middle diode of the divider 19 times as wide per length as the outer two, so the fine
+   levels take about a fifth of the span, and a standard-threshold fine select in a well of its
+   own (6.10). The same deck gave 39, 26 and 42 uV (extracted), but the pump bench gave 7.8 uV at
+   D = 0 and 10.0 uV held at ss_cold and 21.0 and 26.3 uV at ff_hot (run folders
+   build/signoff/pf_a4_ss_cold and pf_a4_ff_hot). The standard transfer pfet XSH sat inside
+   its threshold at hfine = 0.92 V at ss_cold and passed almost nothing, so the up steps there were
+   little more than the kick. The deck had not shown it, probably because its fine events
+   follow the coarse gear, which leaves hsrc above hfine for a while. A middle diode of half that width moved ss_cold only to 8.1 uV
+   (build/signoff/pf_a5_ss_cold).
+8. XSH as an lvt pfet in the strip of the hold pfets (7.6), middle diode of half width: 14.5 and
+   18.0 uV at ss_cold, 26.2 and 31.2 uV at ff_hot (pump bench, build/signoff/pf_a6_ss_cold and
+   pf_a6_ff_hot).
+9. The same with the middle diode at W = 2, L = 0.5: the figures of the table in 6.6, 14 to 30 uV
+   at the input over the corners and both columns.
+
+The sizes follow from these attempts. Every switch on xfer is the smallest of its kind. XSH and
+XSL are lvt because hfine and lfine sit 0.12 V either side of mid (0.92 and 0.70 V at ss_cold),
+and the kick of XSH at ff_hot is the price. The hold pfet XH1P stays on xfer although it doubles
+the D difference of attempt 4, because its channel charge balances that of XH1 (6.11). The
+middle diode XQB sets the fine level. At W = 4 the pump cell figure at ff_hot fell only from
+56.1 to 55.1 uV, because the kick dominates there, while ss_cold moves with hfine. The gear
+capacitor is 1.2 x 1.2 um, because the stack node already carries 5.9 fF of wiring, and the
+coarse event stays near the old 388 to 571 uV, so start-up settling is not slowed.
 
 6.8 Reservoir level at the release of the preset
 ------------------------------------------------
@@ -540,6 +570,81 @@ comparator the same bench released the reservoirs at 0.637 V, held 167.6 mV and 
 cycles (run folder build/signoff/me_x8, extracted). The replica's chain now stays on while the
 sensor is disabled (note 4.2).
 
+6.9 Preset switches
+-------------------
+
+The two stacked lvt nfets of the first preset (W = 1) left a reservoir 450 mV above an ideal vpre
+at tt and 772 mV at ss_cold after 800 ns from vdd (schematic, three pumps from vss, vdd and
+1.74 V, outside sign-off). Near vpre at ss_cold their gates sit 0.8 V above the reservoir, at
+their threshold with body effect. The preset is now one lvt nfet (W = 2, L = 0.15) beside one lvt
+pfet (W = 4, L = 0.35, two fingers) with a local inverter of pre, so one of the two conducts at
+any level. The pump cell bench presets two more pumps from vss and from vdd for 32 cycles from an
+ideal source at the midpoint of the levels and prints what is left.
+
+========= ============ ============ ============ ============
+Corner    From vss,    From vdd,    From vss,    From vdd,
+          extracted    extracted    schematic    schematic
+========= ============ ============ ============ ============
+tt        0.00 mV      0.00 mV      0.00 mV      0.00 mV
+ss_cold   -0.09 mV     0.27 mV      -0.02 mV     0.09 mV
+ff_hot    0.00 mV      0.00 mV      0.00 mV      0.00 mV
+========= ============ ============ ============ ============
+
+The extracted columns come from ``signoff run signoff/maziq_pump.toml`` (run folder
+build/signoff/maziq_pump), the schematic ones from ``--schematic`` (build/signoff/pf_c9s_tt and
+the other corners). Half of both widths left 11 mV at ss_cold (schematic, outside sign-off).
+Every preset device has its gate at a rail when off while both its ends sit near vpre, so the
+pair adds no leakage to speak of.
+
+6.10 Fine select against the coarse rail
+----------------------------------------
+
+hsrc is held at vdd through the whole coarse gear. An lvt XSHF between hsrc and hfine then has
+zero gate drive and leaked 1.7 nA at tt and 213 nA at ff_hot (operating point of one device),
+against a divider current of 25 nA at tt, so hfine and lfine stood 12 mV off centre when the fine
+gear began (attempt 6, extracted, waveform). XSHF is a standard pfet with its well on hsrc, which
+leaks 6 pA at tt and 1.4 nA at ff_hot (one standard device at zero gate drive) and still passes
+hfine at ss_cold. When the gear drops, hsrc gives its charge to hfine, which rose by 27 mV and
+took some 100 ns to recover at ff_hot (pump cell bench, extracted, waveform). At ss_cold, where
+the divider carries well under 1 nA, it recovers far more slowly.
+
+6.11 Common-mode lift per event
+-------------------------------
+
+Charge that the hold switches leave on xfer as they open is lost when xfer is charged again, so
+every event moves both reservoirs the same way. That lift stops where the difference of the up
+and down steps, which grows with the common mode, balances it. With an nfet alone on xfer
+the lift was 9 to 23 uV per event and the balance lay 120 to 370 mV above mid (schematic,
+lvt fine switches), because the fine step hardly depends on vcal. With XH1P beside it the lift is 15.8, 10.2 and
+18.9 uV per event and the balance 78, 60 and 86 mV above mid at tt, ss_cold and ff_hot
+(extracted, pump cell deck outside sign-off). The drawn pump before this note lifted 20.7, 19.0
+and 20.0 uV per event, with the balance 48, 66 and 49 mV above mid (same deck). The reservoirs'
+common mode therefore drifts over the first few thousand fine events by that much, which moves
+A_cal a little.
+
+6.12 Open points of the fine gear
+---------------------------------
+
+The fine levels come from a divider that carries about 0.13 nA at ss_cold, so their source
+conductance there is near 5 nS. In calibration at M = 8 each pump makes about 1.2 million up
+events a second, each drawing some 0.3 fC from hfine (and as many down events into lfine), which
+is about 3 nS of load. Over a long run at ss_cold the fine span would then settle some 40 %
+below its idle value, which takes the ss_cold fine step of 6.6 towards 10 uV (estimate, not
+simulated). The drawn pump before
+this note drew about eight times the charge per event from high and low of its chain, which
+carries 0.32 nA there.
+
+The fine levels span 0.21 to 0.25 V, against the plan's source span of at least 0.8 V at
+ss_cold, which was set to keep D / S within 0.125. The kick of the fine switches does not depend
+on vcal, so the steps at +D and -D differ far less than D / S, and the bias they cause (R2 in
+6.6) stays within 15 uV of the 20 uV budget at every corner.
+
+vpre is not the midpoint of the drawn pump's levels. The extracted pump's chain sits at 0.968,
+0.825 and 1.104 V at tt, ss_cold and ff_hot, and vpre from the bias at 0.961, 0.829 and 1.169 V
+(pump bench). At ff_hot the 65 mV is more than half of hfine - mid, so the fine pumps of the
+pump bench make small up steps and large down steps there. The sum at D = 0 is unaffected to
+first order, and the held figure of 6.6 carries the difference.
+
 7. Pump layout
 ==============
 
@@ -547,39 +652,45 @@ The pump is drawn by the layout script as one cell, ``maziq_pump``, and both pum
 it. The two reservoir rows fill the lower 43 um, and the 16 MIM capacitors of the reservoir are
 stacked over them in pairs (7.5). Above them lie a channel for the n-row gates, the n row, a middle
 channel for the strips of both rows, the p row (drawn in its own cell and mirrored, so its strips
-face the middle channel) and a channel for the p-row gates. The source-level and gear capacitors
-sit above that channel. Every size is read from the pump schematic when the script runs, so a
-change of W or L needs no edit of the drawing. The cell is 35.6 x 72.3 um.
+face the middle channel), a channel for the p-row gates and the row of source-level diodes (7.7),
+drawn mirrored as well, whose strips land on that same channel from above. The gear capacitor and
+the two fine-level capacitors sit over the diode row. Every size is read from the pump schematic
+when the script runs, so a change of W or L needs no edit of the drawing. The rows of each channel
+are packed by the script from the places where strips land and spines cross (7.8). The cell is
+35.6 x 74.0 um.
 
 .. image:: layout_pump.png
 
 The picture is the drawn layout of ``maziq_pump`` (not an extraction), written by the layout
 script with a picture folder given. The core cell ``maziq_core_layout`` places the comparator
 between two pumps, the left one mirrored, and joins vcp and vcn in met2 to the vcal met1 strip at
-the reservoir edge of each pump. It measures 98.5 x 72.3 um with the 26.0 x 42.5 um comparator.
-The 60 um height of the plan is missed by the row of source-level capacitors, which no longer fit
-over the reservoir.
+the reservoir edge of each pump. It measures 98.5 x 74.0 um with the 26.0 x 42.5 um comparator.
+The 60 um height of the plan is missed by the rows above the reservoir.
 
 .. image:: layout_core.png
 
 The pump sign-off configuration has one bench (``benches/pump_cell.sp``), which pumps one
 reservoir four times up and four times down in each gear from the midpoint of its own source
-levels. The figures below are the step per event on one reservoir, from ``signoff sim`` of that
-configuration on the extracted layout (run folder ``build/signoff/pumpdraw_extracted``) and, with
-``--schematic``, on the schematic (``build/signoff/pumpdraw_schematic``).
+levels, and presets two more from the rails (6.9). The figures below are the step per event on
+one reservoir, from ``signoff run signoff/maziq_pump.toml`` on the extracted layout (run folder
+``build/signoff/maziq_pump``) and from ``signoff sim`` of that configuration with ``--schematic``
+(``build/signoff/pf_c9s_tt`` and the other corners).
 
-============ ============== ============== ============ ============ ============
-Corner       Coarse, extr.  Coarse, schem. Fine, extr.  Fine, schem. Row limit
-============ ============== ============== ============ ============ ============
-tt           812 uV         590 uV         168 uV       74 uV        286 to 1440
-ss_cold      743 uV         570 uV         140 uV       65 uV        286 to 1440
-ff_hot       873 uV         620 uV         206 uV       88 uV        286 to 1440
-============ ============== ============== ============ ============ ============
+============ ============== ============== ============ ============
+Corner       Coarse, extr.  Coarse, schem. Fine, extr.  Fine, schem.
+============ ============== ============== ============ ============
+tt           748 uV         416 uV         49.9 uV      33.1 uV
+ss_cold      707 uV         424 uV         40.0 uV      25.6 uV
+ff_hot       747 uV         388 uV         56.1 uV      39.4 uV
+============ ============== ============== ============ ============
 
-The row limits are the plan's 143 to 720 uV input-referred coarse step for two pumps at A_cal
-0.25. ``signoff run`` on the pump configuration passes both DRC decks, LVS and the row. The
-extraction holds 2.66 fF of wiring on xfer, 0.87 fF of it to gtop and 0.41 fF to stack, whose
-strips run beside the xfer strips across the middle channel.
+The coarse row takes the plan's 143 to 720 uV input-referred coarse step for two pumps at A_cal
+0.25 (286 to 1440 uV), and the fine row the plan's 10 to 40 uV at A_cal 0.34, the highest
+measured (15 to 58 uV). The fine figures here exceed the pump bench's, because the pump cell's
+fine events follow the coarse gear at once (6.10). The extraction holds 1.25 fF of wiring on xfer
+and 5.9 fF on the stack node. ``signoff run`` on the pump configuration passes both DRC decks,
+LVS, both rows and the planted fault, whose middle divider diode has its gate on its source:
+its fine steps of 69 to 102 uV fail the fine row at every corner.
 
 7.1 Transfer-node wiring
 ------------------------
@@ -590,11 +701,14 @@ coarse step at tt rose from 578 to 1322 uV (pump_cell at tt, preset at 0.52 VDD,
 against schematic). The transfer switches of both rows were grouped at one end of the rows, the
 gtop track was moved off the xfer track with vss between them, and the p-row switches were placed
 over their n-row partners so that the xfer strips of both rows land on a 1.8 um track. The wiring
-on xfer fell to 3.0 fF and then to 2.6 fF. The drawing of 7.6 holds 2.66 fF with the hold pfets
-and the source select switches added, and the steps in the table above are still higher than on
-the schematic, because that wiring is about twice the devices' own load on the node.
-The schematic no longer holds a wire load on xfer, since LVS refuses an ideal capacitor, so only
-the extracted figures include it.
+on xfer fell to 3.0 fF and then to 2.6 fF, about twice the devices' own load on the node.
+
+In the drawing of the fine gear of 6.6, xfer is an inner strip of the hold nfet strip and of the
+hold pfet strip, drawn straight above each other, and one li strap crosses the middle channel
+between them, with no track. A track with straps from both rows held 1.64 fF (attempt 5 of 6.7),
+the strap 1.20 fF and, once XSH joined the pfet strip, 1.25 fF. Of that, 0.47 fF is to the stack
+node and about 0.2 fF each to vss, lsrc and hsrc, whose strips lie beside xfer's in both strips.
+The same strap in met1 held 1.52 fF, mostly more to vss, and was not kept.
 
 7.2 Source-level chain fingers
 ------------------------------
@@ -636,13 +750,42 @@ p row and the cell grew from 60.2 to 72.3 um.
 7.6 Hold and transfer switches in shared strips
 -----------------------------------------------
 
-XH1, XH2 and XGN share one nfet_lvt strip (vcal, stack, xfer, gtop), and XH1P, XH2P and XGP the
-same order in a pfet_lvt strip above it, so xfer is an inner strip of both. XSL shares a strip
-with XSLC and XSH one with XSHC, each with xfer at its end and placed beside the hold strips.
-In the first drawing the p-row strips of vcal, stack and xfer landed 0.08 to 0.4 um from their
-n-row partners, and both decks reported mcon, via and met1 spacing and over-long cuts where the
-two via stacks overlapped (``signoff run`` of the pump configuration). Such a p strip now joins its
-partner with a li jog on the track instead of its own via stack.
+XH2, XH1, XSL and XSLF share one nfet_lvt strip (vcal, stack, xfer, lsrc, lfine), and XH2P, XH1P
+and XSH one pfet_lvt strip above it (vcal, stack, xfer, hsrc), so xfer is an inner strip of both.
+The coarse nfets XCL, XCT and XSLC share a standard strip from the stack node to vss, and XCH, XCS
+and XSHC one from the stack node to vdd. XSHF sits alone in a well on hsrc (6.10). The preset
+pair and its inverter lie left of the hold strips. A p strip that lands within a via of its
+n partner's strip on the same net joins it with a li jog on the track instead of its own via
+stack, because two via stacks there broke the mcon, via and met1 spacing rules in the first
+drawing.
+
+7.7 Source-level row
+--------------------
+
+The five diodes XLPA, XQA, XQB, XQC and XLPB sit in their own row above the channel of the p-row
+gates, in four wells on high, hfine, lfine and mid, because the p row could not hold them beside
+the logic and the new switches. Each gate is tied to its own outer strip in li, so only the strips
+reach the channel. The row lies under the capacitors, so the cell grew by only 1.7 um, most of it
+for the 2 um tall XQB. XLPD and XLE stay in the p row.
+
+7.8 Channel rows and spines
+---------------------------
+
+The rows of tracks in each channel are packed from the places where strips land, with one rule
+beyond spacing: where strips of two nets come from opposite sides of a channel within a li pitch,
+the net from below gets the lower row, so that their straps cannot meet. The spines between the
+channels ask for places near their nets and are pushed apart to the 0.8 um pitch from left to
+right, and the stack node's met4 strap to the gear capacitor takes one of these places too,
+because its via stack at the first place met the met3 of two spines (m3.2 in both decks).
+
+7.9 Reservoir vss on the middle channel
+---------------------------------------
+
+In the first run of the pump configuration on this drawing, LVS reported a reservoir device that
+reached the rest of its net only through the substrate, although ``signoff extract`` had matched.
+The met1 vss riser at the reservoir's right edge ended on the height of the vss track without
+the track reaching it. The track now extends to the riser, and the extracted netlist is
+unchanged.
 
 
 8. Comparator layout
