@@ -637,7 +637,7 @@ carries 0.32 nA there.
 The fine levels span 0.21 to 0.25 V, against the plan's source span of at least 0.8 V at
 ss_cold, which was set to keep D / S within 0.125. The kick of the fine switches does not depend
 on vcal, so the steps at +D and -D differ far less than D / S, and the bias they cause (R2 in
-6.6) stays within 15 uV of the 20 uV budget at every corner.
+6.6) stays at 15 uV or less, within the 20 uV budget, at every corner.
 
 vpre is not the midpoint of the drawn pump's levels. The extracted pump's chain sits at 0.968,
 0.825 and 1.104 V at tt, ss_cold and ff_hot, and vpre from the bias at 0.961, 0.829 and 1.169 V
