@@ -103,9 +103,11 @@ set num_threads=1
 op
 let vres = v(vpre)
 let span_static = v(xpfm.high) - v(xpfm.low)
+let source_mid = (v(xpfm.hfine) + v(xpfm.lfine))/2
 setplot const
 let vres = op1.vres
 let span_static = op1.span_static
+let source_mid = op1.source_mid
 destroy op1
 
 * ==============================================================================
@@ -262,6 +264,10 @@ echo "held_d_mv = $&held_mv"
 let vpre_v = const.vres
 echo "vpre_v = $&vpre_v"
 echo "span_v = $&span_v"
+let vpre_offset_mv = 1e3*(const.vres - const.source_mid)
+let source_mid_v = const.source_mid
+echo "source_mid_v = $&source_mid_v"
+echo "vpre_offset_mv = $&vpre_offset_mv"
 echo "span_pumping_v = $&span_pumping_v"
 echo "coarse_up_uv = $&coarse_up"
 echo "coarse_dn_uv = $&coarse_dn"

@@ -34,15 +34,25 @@ XBCC   vss    vbc    vss    vss    sky130_fd_pr__nfet_01v8     W=4    L=4    ad=
 * ------------------------------------------------------------------------------
 * vpre replica
 * ------------------------------------------------------------------------------
-* Same chain as the source levels of maziq_pump. mid is the exact midpoint of
+* Same chain as the source levels of maziq_pump, with the wide diodes in the
+* fingers that the pump's drawing gives them, because the kit models a 2 um
+* finger in another bin than a 10 um device. mid is the exact midpoint of
 * high and low because XRPA and XRPB carry one current, sit in their own wells
 * and have equal drops. The chain stays on while the sensor is disabled, like
-* the pumps' own chains, so vpre needs only the followers to settle.
-XRE    top    vss    vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ always on, as in each pump: a few nA at ss_cold can't charge the follower gates within the preset
-XRPD   high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ copy of the pump high diode
+* the pumps' own chains, so at TEST_EN mid is already at its level.
+XRE    top    vss    vdd    vdd    sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ always on, as in each pump: a few nA at ss_cold can't charge mid within the preset
+XRPD1  high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ five fingers of 2 um, as the pump high diode is drawn
+XRPD2  high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the high diode
+XRPD3  high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the high diode
+XRPD4  high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the high diode
+XRPD5  high   high   top    top    sky130_fd_pr__pfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the high diode
 XRPA   mid    mid    high   high   sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ copy of the pump chain
 XRPB   low    low    mid    mid    sky130_fd_pr__pfet_01v8_lvt W=0.42 L=4    ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ copy of the pump chain
-XRND   low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=10   L=0.5  ad=2.9  as=2.9  pd=20.6 ps=20.6 nf=1 $ copy of the pump low diode
+XRND1  low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ five fingers of 2 um, as the pump low diode is drawn
+XRND2  low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the low diode
+XRND3  low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the low diode
+XRND4  low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the low diode
+XRND5  low    low    vss    vss    sky130_fd_pr__nfet_01v8_lvt W=2    L=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ finger of the low diode
 
 * ------------------------------------------------------------------------------
 * vpre buffer, on only while pre is high
