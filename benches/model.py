@@ -21,6 +21,7 @@ PATH_LEAD = 8              # taps of the sampled path response ahead of the samp
 SEEDS = 30
 SEGMENTS = 107
 MODEL_SEED = 7
+PUMP_EVENTS = 8            # requests in each group of the pump deck
 
 
 # ==============================================================================
@@ -100,9 +101,9 @@ def gear_moves(readings, gear):
     for side in "lmh":
         start, top, end = (readings[f"{gear}{side}{index}"] for index in range(3))
         levels_up.append((start + top) / 2)
-        ups.append((top - start) / 16)
+        ups.append((top - start) / PUMP_EVENTS)
         levels_down.append((top + end) / 2)
-        downs.append((end - top) / 16)
+        downs.append((end - top) / PUMP_EVENTS)
     return levels_up, ups, levels_down, downs
 
 

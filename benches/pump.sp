@@ -28,16 +28,16 @@ XN2 out mid vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.4
 * Sequence
 * ==============================================================================
 * CLK rises at multiples of 25 ns. Requests move 0.5 ns after a CLK fall, as
-* the sequencer's do. Preset for 8 cycles, one idle cycle, 16 up requests, one
-* idle cycle, 16 down requests and four idle cycles, after which the clock
+* the sequencer's do. Preset for 8 cycles, one idle cycle, 8 up requests, one
+* idle cycle, 8 down requests and four idle cycles, after which the clock
 * stops for a hold of 200 cycles. Each reservoir is sampled in the idle
 * cycles, so every group is read whole.
 Vclk   clk_p  0      pulse(0 {vdd} 0 0.1n 0.1n 12.4n 25n)
-Vcgate clk_g  0      pwl(0 1 1075n 1 1075.1n 0)
+Vcgate clk_g  0      pwl(0 1 785n 1 785.1n 0)
 Bclk   clk_s  0      V = v(clk_p)*v(clk_g)
 Vpre   pre_s  0      pwl(0 {vdd} 188n {vdd} 188.1n 0)
-Vup    up_s   0      pwl(0 0 238n 0 238.1n {vdd} 638n {vdd} 638.1n 0)
-Vdn    dn_s   0      pwl(0 0 663n 0 663.1n {vdd} 1063n {vdd} 1063.1n 0)
+Vup    up_s   0      pwl(0 0 238n 0 238.1n {vdd} 438n {vdd} 438.1n 0)
+Vdn    dn_s   0      pwl(0 0 463n 0 463.1n {vdd} 663n {vdd} 663.1n 0)
 Ven    en_s   0      {vdd}
 Rclk   clk_s  clk_r  100
 Rpre   pre_s  pre_r  100
@@ -178,49 +178,49 @@ alter vclk pulse = [ 0 $&clock_high 0 0.1n 0.1n 12.4n 25n ]
 * Pump run
 * ==============================================================================
 save vcm vch vcl vfm vfh vfl vpre xpfm.high xpfm.low i(vbias) i(vdet) i(vpmp)
-tran 0.1n 6.35u 0 0.5n
+tran 0.1n 6.05u 0 0.5n
 
 meas tran cm0 find v(vcm) at=230n
-meas tran cm1 find v(vcm) at=655n
-meas tran cm2 find v(vcm) at=1080n
+meas tran cm1 find v(vcm) at=455n
+meas tran cm2 find v(vcm) at=680n
 meas tran ch0 find v(vch) at=230n
-meas tran ch1 find v(vch) at=655n
-meas tran ch2 find v(vch) at=1080n
+meas tran ch1 find v(vch) at=455n
+meas tran ch2 find v(vch) at=680n
 meas tran cl0 find v(vcl) at=230n
-meas tran cl1 find v(vcl) at=655n
-meas tran cl2 find v(vcl) at=1080n
+meas tran cl1 find v(vcl) at=455n
+meas tran cl2 find v(vcl) at=680n
 meas tran fm0 find v(vfm) at=230n
-meas tran fm1 find v(vfm) at=655n
-meas tran fm2 find v(vfm) at=1080n
+meas tran fm1 find v(vfm) at=455n
+meas tran fm2 find v(vfm) at=680n
 meas tran fh0 find v(vfh) at=230n
-meas tran fh1 find v(vfh) at=655n
-meas tran fh2 find v(vfh) at=1080n
+meas tran fh1 find v(vfh) at=455n
+meas tran fh2 find v(vfh) at=680n
 meas tran fl0 find v(vfl) at=230n
-meas tran fl1 find v(vfl) at=655n
-meas tran fl2 find v(vfl) at=1080n
+meas tran fl1 find v(vfl) at=455n
+meas tran fl2 find v(vfl) at=680n
 let span_now = v(xpfm.high) - v(xpfm.low)
-meas tran span_pumping_v min span_now from=238n to=1063n
-meas tran ib avg i(vbias) from=238n to=1063n
-meas tran id avg i(vdet) from=238n to=1063n
-meas tran ip avg i(vpmp) from=238n to=1063n
-meas tran ipidle avg i(vpmp) from=1080n to=1180n
+meas tran span_pumping_v min span_now from=238n to=663n
+meas tran ib avg i(vbias) from=238n to=663n
+meas tran id avg i(vdet) from=238n to=663n
+meas tran ip avg i(vpmp) from=238n to=663n
+meas tran ipidle avg i(vpmp) from=680n to=780n
 
 * ==============================================================================
 * Figures
 * ==============================================================================
 * steps of one reservoir per event, uV
-let coarse_up    = 1e6*(cm1 - cm0)/16
-let coarse_dn    = 1e6*(cm1 - cm2)/16
-let coarse_up_hi = 1e6*(ch1 - ch0)/16
-let coarse_dn_hi = 1e6*(ch1 - ch2)/16
-let coarse_up_lo = 1e6*(cl1 - cl0)/16
-let coarse_dn_lo = 1e6*(cl1 - cl2)/16
-let fine_up      = 1e6*(fm1 - fm0)/16
-let fine_dn      = 1e6*(fm1 - fm2)/16
-let fine_up_hi   = 1e6*(fh1 - fh0)/16
-let fine_dn_hi   = 1e6*(fh1 - fh2)/16
-let fine_up_lo   = 1e6*(fl1 - fl0)/16
-let fine_dn_lo   = 1e6*(fl1 - fl2)/16
+let coarse_up    = 1e6*(cm1 - cm0)/8
+let coarse_dn    = 1e6*(cm1 - cm2)/8
+let coarse_up_hi = 1e6*(ch1 - ch0)/8
+let coarse_dn_hi = 1e6*(ch1 - ch2)/8
+let coarse_up_lo = 1e6*(cl1 - cl0)/8
+let coarse_dn_lo = 1e6*(cl1 - cl2)/8
+let fine_up      = 1e6*(fm1 - fm0)/8
+let fine_dn      = 1e6*(fm1 - fm2)/8
+let fine_up_hi   = 1e6*(fh1 - fh0)/8
+let fine_dn_hi   = 1e6*(fh1 - fh2)/8
+let fine_up_lo   = 1e6*(fl1 - fl0)/8
+let fine_dn_lo   = 1e6*(fl1 - fl2)/8
 
 * Input-referred event of both pumps. With the correction held at +D, vcp
 * sits on the high reservoir and vcn on the low one, and an event away from
@@ -299,7 +299,7 @@ echo "pump_idle_power_uw = $&p_idle"
 * ==============================================================================
 * Hold at the held levels
 * ==============================================================================
-* The clock stops at 1075 ns, after the last down event, and the pulses stay
+* The clock stops at 785 ns, after the last down event, and the pulses stay
 * low for 200 cycles, as in a measurement window, with every transfer node
 * as its last event left it. The fine levels are read from the raw vectors,
 * averaged over 200 ns at each end of the hold, because .meas keeps about 7
@@ -307,8 +307,8 @@ echo "pump_idle_power_uw = $&p_idle"
 * sits on the high reservoir and vcn on the low one.
 linearize vfm vfh vfl
 let tstep = time[1] - time[0]
-let i0 = floor(1100e-9/tstep)
-let i1 = floor(6300e-9/tstep)
+let i0 = floor(800e-9/tstep)
+let i1 = floor(6000e-9/tstep)
 let w = floor(200e-9/tstep)
 let hold_lo = (mean(v(vfl)[i0,i0+w]) + mean(v(vfl)[i1-w,i1]))/2
 let hold_mid = (mean(v(vfm)[i0,i0+w]) + mean(v(vfm)[i1-w,i1]))/2

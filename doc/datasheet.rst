@@ -15,8 +15,8 @@ clamped to VDD and twin charge pumps null its offset. The count is 24 bits wide 
 serially.
 
 Start-up calibration runs in two gears. The coarse gear pumps once per decision until the
-decisions reverse 4 times in 16 cycles. The fine gear then runs a first window of 96 cycles, the
-first 32 at one request per decision and the rest at one request per 8 net decisions, raises DONE
+decisions reverse 4 times in 16 cycles. The fine gear then runs a first window of 128 cycles, the
+first 96 at one request per decision and the rest at one request per 8 net decisions, raises DONE
 and starts the first measurement window.
 
 The macro contains the blocks below. The comparator and the pump are drawn by a klayout.db script
@@ -99,7 +99,7 @@ Mode         Cycles        Action
 PRESET       32            Reservoirs preset to vpre by its buffer, bias started
 COARSE       up to 1024    One pump request per decision, lock on 4 reversals in 16 cycles;
                            without lock the preset is repeated
-FIRST_FINE   96            Fine gear, first 32 cycles at one request per decision, then one
+FIRST_FINE   128           Fine gear, first 96 cycles at one request per decision, then one
                            per 8 net decisions
 MEASURE      200           Decisions summed into the window register, clamp open
 CALIBRATE    200           Fine gear at one request per 8 net decisions, clamp closed

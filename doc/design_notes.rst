@@ -1283,3 +1283,33 @@ A step is read as the difference of two readings. The model now also takes its 3
 pairs and prints 3 sigma of the pairs' differences (resolution_step_uv) beside the locked single
 reading (resolution_uv). At tt, with the pump of 23128e4, they were 3.37 and 5.54 uV (run folder
 build/signoff/me_model1, model from the extracted comparator and pumps).
+
+10.9 First fine window at the small fine step
+---------------------------------------------
+
+With the fine step of the redrawn pump (14 to 26 uV at the input, about a twentieth of the coarse
+step), the first fine window of 96 cycles, 32 of them at one request per decision, reached only
+about 0.5 mV at ss_cold. The startup bench at ss_cold ended it 368 uV from balance (run folder
+build/signoff/m2_startup_ss_cold, extracted comparator and pumps), over the 300 uV of the offset
+row, and the model's start-up offset with noise was 760 to 856 uV (run folders
+build/signoff/m2_model_C). The model was run again, outside sign-off, from the block parameters of
+those runs with other first windows (|mean| + 3 sigma over 3210 start-ups, uV, with the mean in
+brackets).
+
+=========================== ============ ============ ============ ===================
+First window, cycles at M=1 tt           ss_cold      ff_hot       Mean settling, tt
+=========================== ============ ============ ============ ===================
+96, 32                      788 (-278)   856 (-306)   759 (-283)   153
+96, 64                      442 (-166)   552 (-216)   474 (-190)   153
+128, 64                     392 (-147)   514 (-200)   422 (-171)   185
+128, 96                     335 (-123)   368 (-161)   406 (-156)   185
+160, 128                    319 (-111)   300 (-132)   391 (-146)   217
+=========================== ============ ============ ============ ===================
+
+Without noise the model ended every first window of 64 or more fast cycles within 33 uV of
+balance, so the reach is enough from 64 fast cycles on. The mean that stays is the bias of case R2
+of the plan's review: the fine event that moves the held correction away from zero is 19 % smaller
+than the one that moves it back, because the fine levels lie only 0.12 V either side of mid while
+the reservoirs sit 30 mV either side of it. With equal fixed steps in place of the measured ones,
+the same model gave a mean of -16 uV for a first window of 96 cycles all at M = 1. The first window
+is now 128 cycles, the first 96 at one request per decision, which adds 32 cycles to settling.

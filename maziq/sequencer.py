@@ -29,7 +29,7 @@ class Sequencer:
     """
 
     def __init__(self, runs=1, preset_cycles=32, lock_span=16, lock_reversals=4, coarse_limit=1024,
-                 first_fine_cycles=96, first_fine_fast=32, window_cycles=200, decimation=8):
+                 first_fine_cycles=128, first_fine_fast=96, window_cycles=200, decimation=8):
         self.runs = runs
         self.preset_cycles = preset_cycles
         self.lock_span = lock_span

@@ -8,8 +8,8 @@ module maziq_seq #(
     parameter int LOCK_SPAN         = 16,
     parameter int LOCK_REVERSALS    = 4,
     parameter int COARSE_LIMIT      = 1024,
-    parameter int FIRST_FINE_CYCLES = 96,
-    parameter int FIRST_FINE_FAST   = 32,
+    parameter int FIRST_FINE_CYCLES = 128,
+    parameter int FIRST_FINE_FAST   = 96,
     parameter int WINDOW_CYCLES     = 200,
     parameter int DECIMATION        = 8
 ) (

@@ -150,9 +150,9 @@ def test_requests_follow_the_sequencer_with_one_cycle_latency():
 def test_noiseless_start_up_nulls_the_offset():
     values = parameters(sigma=0.0)
     settle, coarse = model.Sensor(values, runs=1, seed=0).start()
-    # 21 mV at about 480 uV a coarse event, then the 96-cycle first fine window
+    # 21 mV at about 480 uV a coarse event, then the 128-cycle first fine window
     assert 40 < coarse[0] < 60
-    assert settle[0] == pytest.approx(coarse[0] + 98, abs=8)
+    assert settle[0] == pytest.approx(coarse[0] + 130, abs=8)
 
 
 @pytest.mark.parametrize("clamped, connected, expected", [(0.0, 500e-6, 500e-6), (500e-6, 500e-6, 0.0), (500e-6, 0.0, -500e-6)])

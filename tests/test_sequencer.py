@@ -67,11 +67,11 @@ def locked_sequencer(runs=1):
 def test_first_fine_window_then_decimation():
     sequencer = locked_sequencer()
     requests = 0
-    for cycle in range(96):
+    for cycle in range(128):
         sequencer.fall(True)
         requests += int(sequencer.dn[0])
-    # 32 cycles at one request per decision, then one per 8 net decisions
-    assert requests == 32 + 8
+    # 96 cycles at one request per decision, then one per 8 net decisions
+    assert requests == 96 + 4
     assert sequencer.mode[0] == MEASURE and sequencer.done[0]
 
 

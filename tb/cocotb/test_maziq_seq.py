@@ -257,7 +257,7 @@ async def start_up_and_windows(dut):
         if alternating[lane]:
             bench.check(len(length) >= 1 and length[0] == 5, f"lane {lane} coarse gear lasts {length[:1].tolist()}")
         _, length = stretches(first_fine[:, lane])
-        bench.check(len(length) >= 1 and length[0] == 96, f"lane {lane} first fine window lasts {length[:1].tolist()}")
+        bench.check(len(length) >= 1 and length[0] == 128, f"lane {lane} first fine window lasts {length[:1].tolist()}")
         starts, length = stretches(~cal[:, lane])
         whole = length[starts + length < len(cal)]
         bench.check(len(whole) >= 3 and np.all(whole == WINDOW), f"lane {lane} windows last {whole.tolist()}")
