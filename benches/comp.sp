@@ -43,10 +43,13 @@ Vcn    vcn   0 0.9
 * Device and load
 * ==============================================================================
 
-XDUT   inp inn vcp vcn clk_c vbn vbc dec vdd 0 maziq_comp
+XDUT   inp inn vcp vcn clk_c vbn vbc dec decided vdd 0 maziq_comp
 CL     dec   0 5f
 XLP    decb  dec vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 XLN    decb  dec 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+CF     decided 0 4f
+XFP    flagb decided vdd vdd sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+XFN    flagb decided 0   0   sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * The trip searches resolve a few microvolts, so the deck keeps reltol=1e-4
 * where the header is looser.

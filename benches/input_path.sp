@@ -40,7 +40,7 @@ cw_inn  inn 0 3f
 * Comparator load
 * ==============================================================================
 xbias   iref test_en vbn vbc vpre vdd 0     maziq_bias
-xcomp   inp inn vpre vpre clk_c vbn vbc dec vdd 0 maziq_comp
+xcomp   inp inn vpre vpre clk_c vbn vbc dec decided vdd 0 maziq_comp
 cdec    dec 0 5f
 
 .control

@@ -32,7 +32,7 @@ Einn   inn    vdd    diff   0      -0.5
 Vcp    vcp    0      {$LEVEL + $HELD / 2}
 Vcn    vcn    0      {$LEVEL - $HELD / 2}
 
-XCMP   inp inn vcp vcn clk_k vbn vbc dec vdd 0 maziq_comp
+XCMP   inp inn vcp vcn clk_k vbn vbc dec decided vdd 0 maziq_comp
 CDEC   dec    0      5f
 
 * The trips are a few hundred microvolts apart, so the deck keeps the

@@ -39,8 +39,8 @@ xbce    comp_en_r comp_en vddl 0 seqbuf
 xsense  vdd vddd sp sn test_en                     maziq_sense
 xxmit   sp sn inp inn cal cal_n vdd 0              maziq_xmit
 xbias   iref test_en vbn vbc vpre vdd 0            maziq_bias
-xdetect clk comp_en idle idle clk_c p1 p2 n1 n2 vdd 0 maziq_detect
-xcomp   inp inn vcp vcn clk_c vbn vbc dec vdd 0    maziq_comp
+xdetect clk comp_en idle idle decided clk_c p1 p2 n1 n2 vdd 0 maziq_detect
+xcomp   inp inn vcp vcn clk_c vbn vbc dec decided vdd 0 maziq_comp
 
 * Held reservoirs, set to the correction that balances the comparator
 vcp     vcp 0 0.9
@@ -53,6 +53,7 @@ cw_inp  inp   0 3f
 cw_inn  inn   0 3f
 cw_clkc clk_c 0 8f
 cw_dec  dec   0 9f
+cw_decided decided 0 4f
 cw_p1   p1    0 10f
 cw_p2   p2    0 10f
 cw_n1   n1    0 10f

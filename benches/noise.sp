@@ -33,7 +33,7 @@ Vref   inn   vdd 0
 Vcp    vcp   0 0.9
 Vcn    vcn   0 0.9
 
-XDUT   inp inn vcp vcn clk_c vbn vbc dec vdd 0 maziq_comp
+XDUT   inp inn vcp vcn clk_c vbn vbc dec decided vdd 0 maziq_comp
 CL     dec   0 5f
 
 * Shorts the latch outputs while the balance is searched, opened for the estimate

@@ -50,8 +50,16 @@ XDEN   en_s   en     vdd 0 drive
 * Bias and pulses
 * ==============================================================================
 XBIAS  iref   en     vbn    vbc    vpre   vdd_b  0 maziq_bias
-XDET   clk    en     up     dn     clk_c  p1 p2 n1 n2 vdd_d 0 maziq_detect
-CCLKC  clk_c  0      20f
+XDET   clk    en     up     dn     decided clk_c p1 p2 n1 n2 vdd_d 0 maziq_detect
+CCLKC  clk_c  0      8f
+
+* The second pulses follow a comparator on clk_c, which a calibration
+* imbalance makes decide in every cycle.
+Vtcp   tcp    0      0.95
+Vtcn   tcn    0      0.85
+XCMT   vdd vdd tcp tcn clk_c vbn vbc tdec decided vdd_c 0 maziq_comp
+CTDEC  tdec   0      5f
+CDECD  decided 0     4f
 
 * ==============================================================================
 * Pumps
@@ -81,7 +89,7 @@ Vinp   inp    0      {vdd}
 Vinn   inn    0      {vdd}
 Vcp    vcp    0      0.9
 Vcn    vcn    0      0.9
-XCMP   inp inn vcp vcn clk_k vbn vbc dec vdd_c 0 maziq_comp
+XCMP   inp inn vcp vcn clk_k vbn vbc dec cdecided vdd_c 0 maziq_comp
 CDEC   dec    0      5f
 
 * A pump event is a sub-nanosecond charge share. At reltol=1e-3 and a 0.5 ns

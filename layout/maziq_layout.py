@@ -371,16 +371,55 @@ def riser(cell, net, x, channels, low=None, high=None):
     spine(cell, x, min(ends), max(ends))
 
 
+def tie_gate(cell, device, index):
+    """Ties an inner dummy finger to the strip on its left, as Mos ties an end one."""
+    xg, xr = device.gate_x[index], device.region_x[index]
+    assert device.regions[index] == device.regions[index + 1] == device.gates[index]
+    box(cell, "li", xr - 85, device.pad_y - 165, xg + 85, device.pad_y + 165)
+    box(cell, "li", xr - 85, device.pad_y, xr + 85, device.y1 + device.width // 2)
+
+
+def input_tracks(cell, pair, rows, columns, x1, x2, low, high):
+    """Input gates on met1 tracks of equal span, each joined by a met3 spine.
+
+    rows maps each input to its track height and columns to its spine. Both
+    spines start at low and end at high, so they are of one length.
+    """
+    for net, y in rows.items():
+        box(cell, "met1", x1, y - TRACK // 2, x2, y + TRACK // 2)
+        for x in pair.gate(net):
+            strap(cell, x, pair.pad_y, y)
+            via_stack(cell, x, y, "li", "met1")
+        via_stack(cell, columns[net], y, "met1", "met3")
+        spine(cell, columns[net], low, high)
+
+
+def input_shield(cell, rows, x1, x2, plates, vias):
+    """vss met1 tracks beside the input tracks under a met2 plate.
+
+    The plate keeps the spines that cross the inputs (foot and both clocks)
+    off them. plates lists the corners of its boxes and vias the places
+    where it meets the met1 tracks.
+    """
+    for y in rows:
+        box(cell, "met1", x1, y - TRACK // 2, x2, y + TRACK // 2)
+        for x in vias:
+            via_stack(cell, x, y, "met1", "met2")
+    for plate in plates:
+        box(cell, "met2", *plate)
+
+
 def comparator(layout):
     cell = layout.create_cell("maziq_comp")
     left, width, x0 = 0, 26000, 600
 
     # spine columns
     column = {
-        "vss": 300, "inp": 2800, "an": 4000, "shield": 4800, "ap": 5600,
-        "foot": 6400, "outp": 6400, "inn": 7200, "outn": 7200, "clk_b": 8000, "clk_c": 8800,
+        "vss": 300, "inp": 2915, "inn": 3715, "an": 4000, "shield": 4800, "ap": 5600,
+        "foot": 6400, "outp": 6400, "outn": 7200, "clk_b": 8000, "clk_c": 8800,
         "setb": 10400, "ltail": 11200, "resetb": 11200, "q": 12000, "qb": 12800,
-        "set": 13600, "reset": 14400, "vbc": 16200, "vbn": 18900, "dec": 20000, "vdd": 25600,
+        "set": 13600, "reset": 14400, "vbc": 16200, "vbn": 18900, "dec": 20000, "decided": 22400,
+        "vdd": 25600,
     }
 
     # bias copies and clock switches
@@ -396,16 +435,17 @@ def comparator(layout):
     s1 = Channel(cell, bias[3].y2 + 400, [["fsw", "lsw"], "foot", "ltail", "vss"])
 
     # input pair, tail and its mirror
-    g2 = Channel(cell, s1.top + 300, ["inp", "inn", "vbc", "vbn"])
+    g2 = Channel(cell, s1.top + 300, ["vss", "inp", ["inn", "vbc"], ["shield", "vbn"]])
     pair = spread(cell, x0, g2.top + 700, [
         ("ptap", 1000),
         ("nfet", 4000, 500,
-         ["tail", "tail", "an", "tail", "ap", "tail", "ap", "tail", "an", "tail", "tail"],
-         [None, "inp", "inp", "inn", "inn", "inn", "inn", "inp", "inp", None]),
+         ["tail", "tail", "an", "tail", "ap", "tail", "tail", "ap", "tail", "an", "tail", "tail"],
+         [None, "inp", "inp", "inn", "inn", "tail", "inn", "inn", "inp", "inp", None]),
         ("nfet", 4000, 500, ["tail", "src"], ["vbc"]),
         ("nfet", 2000, 2000, ["vss", "src", "vss"], ["vbn", "vbn"]),
         ("ptap", 1000),
     ])
+    tie_gate(cell, pair[1], len(pair[1].gates) // 2)
     s2 = Channel(cell, pair[1].y2 + 400, ["an", "vss", "ap", ["tail", "src"]])
 
     # calibration pair
@@ -455,39 +495,44 @@ def comparator(layout):
     s5 = Channel(cell, latch[1].y2 + 400, ["outp", "vdd", "outn", "vss", "ltail", "set", "reset"])
     box(cell, "nwell", latch_p[0].x1 - 400, g5.top + 100, latch_p[-1].x2 + 400, s5.bottom - 220)
 
-    # detector buffers, clock inverter and output latch, NMOS left and PMOS right
+    # detector buffers, clock inverter, output latch and decision flag, NMOS
+    # left and PMOS right
     g6 = Channel(cell, s5.top + 300, ["clk_c", "set", "reset", "setb", "resetb", "q", "qb"])
     logic = spread(cell, x0, g6.top + 700, [
         ("ptap", 840),
-        ("nfet", 420, 150, ["setb", "vss", "resetb"], ["set", "reset"]),
+        ("nfet", 1260, 150, ["setb", "vss", "resetb"], ["set", "reset"]),
         ("nfet", 420, 150, ["clk_b", "vss"], ["clk_c"]),
-        ("nfet", 840, 150, ["qb", "qc", "vss", "qa", "q"], ["resetb", "q", "qb", "setb"]),
-        ("nfet", 840, 150, ["dec", "vss"], ["qb"]),
+        ("nfet", 1260, 150, ["qb", "qc", "vss", "qa", "q"], ["resetb", "q", "qb", "setb"]),
+        ("nfet", 1260, 150, ["dec", "vss", "fstack", "decided"], ["qb", "resetb", "setb"]),
         ("ptap", 840),
     ], gap=600)
     bridge(cell, logic)
     logic_p = spread(cell, logic[-1].x2 + 1400, g6.top + 700, [
         ("ntap", 840),
-        ("pfet", 840, 150, ["setb", "vdd", "resetb"], ["set", "reset"]),
-        ("pfet", 840, 150, ["vdd", "q", "vdd", "qb", "vdd", "dec", "vdd", "clk_b"],
+        ("pfet", 840, 150, ["resetb", "vdd", "decided", "vdd", "setb"], ["reset", "resetb", "setb", "set"]),
+        ("pfet", 1260, 150, ["vdd", "q", "vdd", "qb", "vdd", "dec", "vdd", "clk_b"],
          ["setb", "qb", "resetb", "q", "qb", "qb", "clk_c"]),
         ("ntap", 840),
     ], gap=600)
     bridge(cell, logic_p)
     logic += logic_p
-    s6 = Channel(cell, logic[3].y2 + 400, [["vss", "vdd"], "setb", "resetb", "clk_b", "q", "qb", "dec"])
+    # decided below the rest, so that it runs clear of dec
+    s6 = Channel(cell, logic[3].y2 + 400, ["decided", ["vss", "vdd"], "setb", "resetb", "clk_b", "q", "qb", "dec"])
     box(cell, "nwell", logic_p[0].x1 - 400, g6.top + 100, logic_p[-1].x2 + 400, s6.bottom - 220)
 
     # device strips onto their channels
-    inner = ("qa", "qc")
+    inner = ("qa", "qc", "fstack")
     for gates, regions, devices in ((g1, s1, bias), (g2, s2, pair), (g3, s3, calibration),
                                     (g4, s4, loads), (g5, s5, latch), (g6, s6, logic)):
         for device in devices:
-            if isinstance(device, Mos):
+            if isinstance(device, Mos) and device is not pair[1]:
                 drop_gates(gates, device)
             drop_regions(regions, device, [net for net in sorted(set(device.regions)) if net not in inner])
     g3.extend("vcp", left)
     g3.extend("vcn", width)
+
+    # vbn under both input spines alike
+    g1.extend("vbn", column["inp"] - 600)
 
     # vdd between the latch outputs, whose coupling counts twice in regeneration
     for channel in (g5, s5):
@@ -506,8 +551,24 @@ def comparator(layout):
     riser(cell, "vss", column["shield"], [s2, s3])
     for net in ("an", "ap"):
         riser(cell, net, column[net], [s2, s3, g4, s4, g5])
-    for net in ("inp", "inn", "vbc"):
-        riser(cell, net, column[net], [g2], low=200)
+    # Input pair on met1 tracks of one span between vss tracks, under a vss
+    # plate joined to the vss track of s1, with both spines in a column clear
+    # of the clocks and the foot.
+    inputs = {"inp": g2.track_y["inp"], "inn": g2.track_y["inn"]}
+    span = (column["inp"] - 300, pair[1].gate_x[-2] + 300)
+    input_tracks(cell, pair[1], inputs, column, *span, low=200, high=g2.track_y["inn"])
+    # The plate is wide metal, so it keeps 280 nm from the spine landings and
+    # from the ltail track of s1, and widens above the landings over the
+    # whole pair.
+    low = (column["inn"] + 465, s1.track_y["vss"] - TRACK // 2, span[1] + 200, g2.top)
+    high = (pair[1].x1 - 200, g2.track_y["inn"] + 440, low[2], pair[1].y2)
+    middle = (low[0] + low[2]) // 10 * 5
+    input_shield(cell, [g2.track_y["vss"], g2.track_y["shield"]], span[0] - 200, span[1] + 200, [low, high],
+                 [low[0] + 300, middle, low[2] - 300])
+    for x in (column["inp"] - SPINE_STEP, column["inn"] + SPINE_STEP):
+        riser(cell, "vss", x, [s1], low=300, high=g2.track_y["inn"])
+        via_stack(cell, x, 300, "met2", "met3")
+    riser(cell, "vbc", column["vbc"], [g2], low=200)
     riser(cell, "vbn", column["vbn"], [g1, g2], low=200)
     riser(cell, "foot", column["foot"], [s1, s3])
     riser(cell, "ltail", column["ltail"], [s1, s5])
@@ -519,14 +580,15 @@ def comparator(layout):
         riser(cell, net, column[net], [s5, g6])
     for net in ("setb", "resetb", "q", "qb"):
         riser(cell, net, column[net], [g6, s6])
-    riser(cell, "dec", column["dec"], [s6], high=height - 200)
+    for net in ("dec", "decided"):
+        riser(cell, net, column[net], [s6], high=height - 200)
     for channel in (g1, s1, g2, s2, g3, s3, g4, s4, g5, s5, g6, s6):
         channel.draw()
 
     # ports and probed nets
     for net in ("inp", "inn", "vbc", "vbn"):
         port(cell, "met3", column[net] - 200, 0, column[net] + 200, 600, net)
-    for net in ("clk_c", "dec"):
+    for net in ("clk_c", "dec", "decided"):
         port(cell, "met3", column[net] - 200, height - 600, column[net] + 200, height, net)
     port(cell, "met2", left, g3.track_y["vcp"] - 150, left + 600, g3.track_y["vcp"] + 150, "vcp")
     port(cell, "met2", width - 600, g3.track_y["vcn"] - 150, width, g3.track_y["vcn"] + 150, "vcn")

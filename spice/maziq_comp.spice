@@ -2,7 +2,7 @@
 * maziq_comp.spice : stochastic comparator with calibration pair
 * ------------------------------------------------------------------------------
 
-.subckt maziq_comp inp inn vcp vcn clk_c vbn vbc dec vdd vss
+.subckt maziq_comp inp inn vcp vcn clk_c vbn vbc dec decided vdd vss
 
 * ==============================================================================
 * Preamplifier tail, 10 uA, runs in both phases
@@ -72,7 +72,7 @@ XMEQ outp clk_c outn vdd sky130_fd_pr__pfet_01v8_lvt W=0.5 L=0.35 ad=0.15 as=0.1
 * ==============================================================================
 
 * clk_b drives the detector clears and the calibration foot
-XMCKP clk_b clk_c vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum inverter
+XMCKP clk_b clk_c vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ shares the output latch strip
 XMCKN clk_b clk_c vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum inverter
 
 * ==============================================================================
@@ -96,28 +96,39 @@ XMCR reset clk_b vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 p
 * Set and reset carry equal loads, so the stored decision cannot kick the
 * latch outputs apart at the next rising edge.
 XMSP setb  set   vdd  vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum inverter
-XMSN setb  set   vss  vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum inverter
+XMSN setb  set   vss  vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ wide, setb also drives the decision flag
 XMRP resetb reset vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum inverter
-XMRN resetb reset vss vss sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum inverter
+XMRN resetb reset vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ matched to XMSN
+
+* ==============================================================================
+* Decision flag
+* ==============================================================================
+
+* decided is high from the latch's decision until the clears, and times the
+* second pump pulse in maziq_detect.
+XMFP1 decided setb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ shares the detector buffer strip
+XMFP2 decided resetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ matched to XMFP1
+XMFN1 decided setb fstack vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ shares the output buffer strip
+XMFN2 fstack resetb vss vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ matched to XMFN1
 
 * ==============================================================================
 * Output latch
 * ==============================================================================
 
 * q = NAND(setb, qb)
-XMQP1 q    setb  vdd  vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum
-XMQP2 q    qb    vdd  vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum
-XMQN1 q    setb  qa   vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ series pair, twice minimum
-XMQN2 qa   qb    vss  vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ series pair, twice minimum
+XMQP1 q    setb  vdd  vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ wide, the flag loads setb and resetb
+XMQP2 q    qb    vdd  vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ matched to XMQP1
+XMQN1 q    setb  qa   vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ series pair, wide
+XMQN2 qa   qb    vss  vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ series pair, wide
 
 * qb = NAND(resetb, q)
-XMBP1 qb   resetb vdd vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum
-XMBP2 qb   q     vdd  vdd sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ minimum
-XMBN1 qb   resetb qc  vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ series pair, twice minimum
-XMBN2 qc   q     vss  vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ series pair, twice minimum
+XMBP1 qb   resetb vdd vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ matched to XMQP1
+XMBP2 qb   q     vdd  vdd sky130_fd_pr__pfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ matched to XMQP1
+XMBN1 qb   resetb qc  vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ series pair, wide
+XMBN2 qc   q     vss  vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ series pair, wide
 
 * output buffer
-XMOP dec   qb    vdd  vdd sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 nf=1 $ drives about 10 fF
-XMON dec   qb    vss  vss sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ drives about 10 fF
+XMOP dec   qb    vdd  vdd sky130_fd_pr__pfet_01v8 W=2.52 L=0.15 ad=0.73 as=0.73 pd=5.62 ps=5.62 nf=1 $ drives about 10 fF
+XMON dec   qb    vss  vss sky130_fd_pr__nfet_01v8 W=1.26 L=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 $ drives about 10 fF
 
 .ends maziq_comp

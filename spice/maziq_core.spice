@@ -9,11 +9,11 @@ xsense  vdd vddd sp sn test_en                         maziq_sense
 xxmit   sp sn inp inn cal cal_n vdd vss                maziq_xmit
 
 * comparator and its bias
-xcomp   inp inn vcp vcn clk_c vbn vbc dec vdd vss      maziq_comp
+xcomp   inp inn vcp vcn clk_c vbn vbc dec decided vdd vss maziq_comp
 xbias   iref test_en vbn vbc vpre vdd vss              maziq_bias
 
 * twin pumps, the second with its pulse pairs crossed
-xdetect clk comp_en up dn clk_c p1 p2 n1 n2 vdd vss    maziq_detect
+xdetect clk comp_en up dn decided clk_c p1 p2 n1 n2 vdd vss maziq_detect
 xpumpp  vcp p1 p2 n1 n2 gear pre vpre vdd vss          maziq_pump
 xpumpn  vcn n1 n2 p1 p2 gear pre vpre vdd vss          maziq_pump
 
@@ -26,6 +26,7 @@ cw_vcp  vcp   vss  4f
 cw_vcn  vcn   vss  4f
 cw_clkc clk_c vss  8f
 cw_dec  dec   vss  4f
+cw_decided decided vss 4f
 cw_p1   p1    vss  10f
 cw_p2   p2    vss  10f
 cw_n1   n1    vss  10f

@@ -1,7 +1,7 @@
 * ------------------------------------------------------------------------------
 * maziq_detect.spice : clock gate and pump pulse pairs
 * ------------------------------------------------------------------------------
-.subckt maziq_detect clk comp_en up dn clk_c p1 p2 n1 n2 vdd vss
+.subckt maziq_detect clk comp_en up dn decided clk_c p1 p2 n1 n2 vdd vss
 * ------------------------------------------------------------------------------
 * Clock buffer and comparator clock gate
 * ------------------------------------------------------------------------------
@@ -20,32 +20,22 @@ XCGON  clk_c  clkc_n vss    vss    sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24
 * ------------------------------------------------------------------------------
 * Delay lines
 * ------------------------------------------------------------------------------
-* Each line delays one CLK edge through nfet-limited stages only, which
-* follow the corners more closely than pfet ones. The pfet side only resets
-* the line within the half period. d1 (two stages) opens a window and d2 closes it.
-XDRASP dra_p0 ck     vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
-XDRALP1 dra_a  vss    dra_p0 vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
-XDRASN dra_n0 ck     vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
-XDRALN1 dra_a  vdd    dra_n0 vss    sky130_fd_pr__nfet_01v8 W=0.42 L=6.9  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
-XDRARP rl1    dra_a  vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
-XDRARN rl1    dra_a  vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
-XDRBSP drb_p0 rl1    vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
-XDRBLP1 drb_a  vss    drb_p0 vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
-XDRBSN drb_n0 rl1    vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
-XDRBLN1 drb_a  vdd    drb_n0 vss    sky130_fd_pr__nfet_01v8 W=0.42 L=6.9  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
-XDRBRP rd1    drb_a  vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
-XDRBRN rd1    drb_a  vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
-XDRCSP drc_p0 rd1    vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
-XDRCLP1 drc_a  vss    drc_p0 vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
-XDRCSN drc_n0 rd1    vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
-XDRCLN1 drc_a  vdd    drc_n0 vss    sky130_fd_pr__nfet_01v8 W=0.42 L=5    ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
-XDRCRP rd2    drc_a  vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
-XDRCRN rd2    drc_a  vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
-XDRIP  rd2_n  rd2    vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
-XDRIN  rd2_n  rd2    vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
-CWR1   rd1    vss    2f $ wire load
-CWR2   rd2    vss    2f $ wire load
+* The second pulse follows the comparator's own decision, because the
+* decision is slowest at ff_hot where the CLK lines are fastest. decided
+* rises when the latch has decided and falls when the detectors are cleared
+* in the low phase. One nfet-limited stage delays its rise and resets fast.
+XDDSP  dd_p0  decided vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
+XDDLP1 dd_a   vss    dd_p0  vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, fast reset
+XDDSN  dd_n0  decided vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
+XDDLN1 dd_a   vdd    dd_n0  vss    sky130_fd_pr__nfet_01v8 W=0.42 L=3    ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
+XDDRP  dly    dd_a   vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
+XDDRN  dly    dd_a   vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
+CWD    dly    vss    2f $ wire load
 
+* The fall line delays the CLK fall through nfet-limited stages only, which
+* follow the corners more closely than pfet ones. The pfet side only resets
+* the line within the half period. d1 (two stages) opens the first pulse and
+* d2 closes it.
 XDFASP dfa_p0 ck_n   vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
 XDFALP1 dfa_a  vss    dfa_p0 vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
 XDFASN dfa_n0 ck_n   vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
@@ -72,13 +62,11 @@ CWF2   fd2    vss    2f $ wire load
 * ------------------------------------------------------------------------------
 * Windows
 * ------------------------------------------------------------------------------
-* second pulse, rise + d1 to rise + d2
+* second pulse, decision + delay to the CLK fall
 XW2P1  w2_n   ck     vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
-XW2P2  w2_n   rd1    vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
-XW2P3  w2_n   rd2_n  vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XW2P2  w2_n   dly    vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
 XW2N1  w2_n   ck     w2_1   vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
-XW2N2  w2_1   rd1    w2_2   vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
-XW2N3  w2_2   rd2_n  vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XW2N2  w2_1   dly    vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
 XW2IP  w2     w2_n   vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
 XW2IN  w2     w2_n   vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
 
