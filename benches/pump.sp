@@ -54,10 +54,14 @@ XDET   clk    en     up     dn     decided clk_c p1 p2 n1 n2 vdd_d 0 maziq_detec
 CCLKC  clk_c  0      8f
 
 * The second pulses follow a comparator on clk_c, which a calibration
-* imbalance makes decide in every cycle.
+* imbalance makes decide in every cycle. It has a bias block of its own, so
+* its kicks stay off the bias of the calibration gain comparator.
+Vtref  vdd    tref   0
+Itref  tref   tiref  5u
+XTBIAS tiref  en     tvbn   tvbc   tvpre  vdd_c 0 maziq_bias
 Vtcp   tcp    0      0.95
 Vtcn   tcn    0      0.85
-XCMT   vdd vdd tcp tcn clk_c vbn vbc tdec decided vdd_c 0 maziq_comp
+XCMT   vdd vdd tcp tcn clk_c tvbn tvbc tdec decided vdd_c 0 maziq_comp
 CTDEC  tdec   0      5f
 CDECD  decided 0     4f
 

@@ -24,9 +24,20 @@ XCGON  clk_c  clkc_n vss    vss    sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24
 * decision is slowest at ff_hot where the CLK lines are fastest. decided
 * rises when the latch has decided and falls when the detectors are cleared
 * in the low phase. One nfet-limited stage delays its rise and resets fast.
+* The stage runs only in a cycle with a request, which holds from 0.5 ns
+* after the CLK fall to the next fall.
+XRQP1  rq_1   up     vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XRQP2  req_n  dn     rq_1   vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XRQN1  req_n  up     vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XRQN2  req_n  dn     vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XRQIP  req    req_n  vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+XRQIN  req    req_n  vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
+
 XDDSP  dd_p0  decided vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
+XDDQP  dd_p0  req    vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ holds the stage off without a request
 XDDLP1 dd_a   vss    dd_p0  vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, fast reset
-XDDSN  dd_n0  decided vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail so no stored charge reaches the output
+XDDQN  dd_n1  req    vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum, at the rail
+XDDSN  dd_n0  decided dd_n1  vss    sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ minimum
 XDDLN1 dd_a   vdd    dd_n0  vss    sky130_fd_pr__nfet_01v8 W=0.42 L=3    ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ current limit, sets the delay
 XDDRP  dly    dd_a   vdd    vdd    sky130_fd_pr__pfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
 XDDRN  dly    dd_a   vss    vss    sky130_fd_pr__nfet_01v8 W=0.42 L=1.0  ad=0.122 as=0.122 pd=1.42  ps=1.42  nf=1 $ long channel limits crossbar on the slow ramp
