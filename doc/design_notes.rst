@@ -648,14 +648,15 @@ partner with a li jog on the track instead of its own via stack.
 8. Comparator layout
 ====================
 
-The comparator is drawn by the layout script with ``make layout`` and measures 26.0 x 42.5 um
-(1106 um2). Six bands of devices are stacked, each between a channel of met2 gate tracks below
+The comparator is drawn by the layout script with ``make layout`` and measures 26.0 x 43.4 um
+(1129 um2). Six bands of devices are stacked, each between a channel of met2 gate tracks below
 and a channel of met2 source and drain tracks above. A net that spans channels is joined by a met3
 spine. From the bottom up the bands hold the bias copies and clock switches, the input pair with
-its tail, the calibration pair, the preamplifier loads, the latch, and the output logic. The latch
-band holds the latch input pair, the cross-coupled loads, the equalizer, both detectors and their
-clears, so outp and outn stay within one pair of channels (8.7). Every band has a substrate or
-well tap at each end.
+its tail, the calibration pair, the preamplifier loads, the latch, and the output logic with the
+decision flag. The latch band holds the latch input pair, the cross-coupled loads, the equalizer,
+both detectors and their clears, so outp and outn stay within one pair of channels (8.7). Every
+band has a substrate or well tap at each end. The input pair's gates run on met1 tracks under a
+vss plate, apart from the met2 channels (8.8).
 
 .. image:: layout_comp.png
 
@@ -670,7 +671,8 @@ for the same reason (8.7).
 ============= ================== ==========================================================
 Devices       Fingers per side   Arrangement
 ============= ================== ==========================================================
-XMI1, XMI2    4 of W = 4         AABBBBAA on one strip, sources shared, a dummy at each end
+XMI1, XMI2    4 of W = 4         AABB BBAA on one strip, sources shared, a dummy at each end
+                                 and one in the middle
 XMC1, XMC2    2 of W = 0.5       AB and BA strips side by side, no dummies
 XML3, XML4    2 of W = 0.5       ABBA on one strip, no dummies
 XML1, XML2    2 of W = 0.5       ABBA on one strip with XMEQ at its end, no dummies
@@ -687,7 +689,7 @@ Port                       Layer  Edge
 inp, inn, vbn, vbc         met3   bottom
 vcp                        met2   left
 vcn                        met2   right
-clk_c, dec                 met3   top
+clk_c, dec, decided        met3   top
 vss                        met2   bottom rail
 vdd                        met2   top rail
 ========================== ====== =================
@@ -883,6 +885,107 @@ boost of attempt 2 shortened all three by only about 15 % at a cost of 8 uW at t
 at every corner over these attempts (347 to 414 uV at tt, 399 to 491 uV at ff_hot), and its cause
 was not separated.
 
+8.8 Inputs as a shielded pair
+-----------------------------
+
+In the earlier drawing the inp and inn spines ran up from the bottom edge at columns 2.8 and
+7.2 um, and their gate tracks shared the gate channel of the input pair with vbc and vbn. The inn
+spine ran beside the clk_b spine and the foot spine, and the inp track lay next to the vss track
+of the channel below and spanned the whole pair while the inn track spanned only its middle. The
+sampled inputs then carried a systematic -345 to -409 uV at every corner (mode-shift bench,
+extracted), where the schematic of the same commit gave -66 to -86 uV.
+
+The inputs are now drawn as follows.
+
+- Both spines run in one column over the foot current source, 0.8 um apart, with a vss spine
+  on each side at the same pitch. They cross the same tracks of the two channels below (vbn is
+  extended under both), and no clock or foot track reaches that column.
+- The gate tracks are met1, of one span, between a met1 vss track below and one above, so each
+  input has the other input on one side and vss on the other.
+- A met2 vss plate, joined to the vss track of the channel below, covers the tracks, the gate
+  pads and the pair itself, so the foot, clk_b and clk_c spines that cross the pair see the
+  plate. It keeps 280 nm from other met2 because it is wide metal.
+- A third dummy in the middle of the pair (AABB BBAA) gives each side two fingers beside a
+  dummy, which evens the coupling to tail.
+
+The extracted capacitances of the inputs are listed below in fF (``signoff extract`` on the
+comparator configuration). "Own drain" is inp to an and inn to ap, "other drain" inp to ap and
+inn to an.
+
+=============== ============ ============ ============ ============
+Net             inp before   inn before   inp after    inn after
+=============== ============ ============ ============ ============
+vss             2.455        1.221        3.956        3.866
+clk_b           0.085        0.903        0.000        0.004
+clk_c           0.134        0.004        0.003        0.002
+foot            0.163        0.441        0.010        0.018
+fsw             0.098        0.092        0.062        0.062
+tail            0.486        0.369        0.464        0.485
+own drain       0.428        0.386        0.365        0.364
+other drain     0.001        0.083        0.001        0.011
+vbn             0.131        0.152        0.097        0.099
+each other      0.691        0.691        2.134        2.134
+total           4.726        4.349        7.113        7.056
+=============== ============ ============ ============ ============
+
+The input figures before and after are listed below (extracted, ``signoff sim`` with
+``--samples 0``). The run folders are ``build/signoff/wc_base_ms_C`` and ``wc_base_pre_C``
+before, and ``wc_ms_C`` and ``wc_pre_C`` after, where C is the corner.
+
+======== ================ ================ ================ ===============
+Corner   Clamped mean     Connected mean   Mode shift       Pre-offset
+======== ================ ================ ================ ===============
+tt       -375.5 / -93.4   -388.1 / -92.2   12.5 / 1.2       21.94 / 21.54
+ss_cold  -344.7 / -84.5   -348.9 / -83.8   4.2 / 0.7        21.48 / 20.96
+ff_hot   -372.0 / -79.6   -409.2 / -80.0   37.2 / 0.4       22.88 / 22.56
+======== ================ ================ ================ ===============
+
+The means and the mode shift are in uV, the pre-offset in mV. What remains is the latch kick of
+5.8, which every decision leaves on one side while the noise is off, and the schematic gives
+-86.4, -83.3 and -65.8 uV clamped at tt, ss_cold and ff_hot (``wc_base_ms_C_sch``). Made fully
+symmetric in an intermediate extracted netlist of this drawing, the input couplings moved the
+tt figure by 1.8 uV, and the couplings of an and ap by about 10 uV more (trials outside
+sign-off).
+
+8.9 Decision flag and output latch
+----------------------------------
+
+maziq_detect times the second pump pulse from the port decided, which is NAND(setb, resetb)
+and so rises when either detector fires (11.1). The flag's devices share the strips of the
+detector buffers (pfets) and of the output buffer (nfets), and decided runs on a track of its
+own below the source channel of the output logic, to a spine clear of dec. Its load on setb and
+resetb, and the longer tracks of the widened band, slowed the decision, so the detector buffer
+nfets and the output latch and buffer were widened. The attempts are listed below (comparator
+bench, extracted, decision time in ns). Their run folders were reused by the final runs in
+``build/signoff/wc_comp_C``.
+
+======= ================================================================ ======= ======= =======
+Attempt Change                                                           tt      ss_cold ff_hot
+======= ================================================================ ======= ======= =======
+0       Drawing of 8.7                                                   5.450   4.923   6.298
+1       Inputs of 8.8                                                    5.467   4.923   6.306
+2       Flag pfets at the right end of the band, decided beside dec      5.470   --      --
+        (1.54 fF between them), XMSN and XMRN at W = 0.84
+3       decided on its own track (0.07 fF to dec)                        5.526   --      --
+4       Flag merged into the buffer strips                               5.514   --      --
+5       Output latch, output buffer and flag at W = 1.26                 5.406   4.817   6.316
+6       XMSN and XMRN at W = 1.26                                        5.387   4.779   6.284
+======= ================================================================ ======= ======= =======
+
+The figures of attempt 6 are listed below (``wc_comp_C``, and ``wc_noise_C`` on the comparator
+configuration). The power includes the flag's own load in the bench.
+
+======== ===== =========== =========== ========= ========== ========= ========
+Corner   A_cal decision_ns precharge_v dec_holds Trip point Noise     Power
+======== ===== =========== =========== ========= ========== ========= ========
+tt       0.309 5.39        1.405 V     1         -322 uV    413 uV    53.5 uW
+ss_cold  0.318 4.78        1.010 V     1         -299 uV    361 uV    42.1 uW
+ff_hot   0.319 6.28        1.769 V     1         +535 uV    489 uV    63.6 uW
+======== ===== =========== =========== ========= ========== ========= ========
+
+``signoff run`` on the comparator configuration passes DRC, LVS, the noise row and both planted
+faults on this drawing.
+
 9. Crossings
 ============
 
@@ -1031,3 +1134,87 @@ total noise of 420.4 uV (414.4 uV of comparator noise with the supply terms thro
 input path). The model at the same case, from the same block simulations, predicted a split of
 250.6 (mean of 64 seeds, 128 of each window's 200 decisions) and a start-up offset of 7.5 uV mean
 and 80.3 uV sigma.
+
+11. Detect block
+================
+
+maziq_detect gates the comparator clock with comp_en and turns each up or down request into a
+pulse pair for both pumps. The first pulse of a request is timed from the CLK fall by a line of
+three nfet-limited stages. The second pulse starts a short delay after the comparator's decision
+flag rises and ends with CLK, so it always follows the decision of its own cycle. Both pulses are
+gated by the request, which the sequencer moves 0.5 ns after each CLK fall.
+
+The ports changed by the flag are listed below.
+
+============= =============================================== ================================
+Block         Ports                                           New port
+============= =============================================== ================================
+maziq_comp    inp inn vcp vcn clk_c vbn vbc dec decided vdd   decided, output, high from the
+              vss                                             decision to the clears
+maziq_detect  clk comp_en up dn decided clk_c p1 p2 n1 n2     decided, input from maziq_comp
+              vdd vss
+============= =============================================== ================================
+
+11.1 Second pump pulse after the decision
+-----------------------------------------
+
+The second pulse was the window from CLK rise + d1 to CLK rise + d2 of a rise line like the fall
+line. The lines are slowest at ss_cold, while the drawn comparator decides slowest at ff_hot, so
+at ff_hot the pulse rose inside the 10 uV decision. The rise line is now gone. One stage delays the
+rise of decided, through an nfet of L = 3 um, and resets fast when the detectors are cleared in the
+low phase. The stage runs only in a cycle with a request, which saves its power in the others. The
+window is NAND(ck, delayed flag), so it closes at the CLK fall.
+
+The timing bench (``benches/timing.sp``) runs maziq_bias from 5 uA, maziq_detect, the extracted
+comparator and both extracted pumps as maziq_core wires the pulses, with CLK through 50 ohm and the
+requests through kit drivers 0.5 ns after the CLK falls. The comparator's calibration gates sit on
+vpre, because pump events would move its trip point by far more than 10 uV, and the pumps are never
+preset, because a preset drags vpre. The bench finds the trip point and runs +/-10 uV about it as
+the comparator bench does. pulse_margin_ns is the time from the end of each toggling decision (dec
+at 10 or 90 % of VDD) to the rise of p2 or n2 at the pumps (VDD/2), the smallest of four. The
+figures before and after are listed below, in ns after the CLK edge at the pin. The runs before used
+the same bench on commit 23128e4 (``build/signoff/wc_base_timing_C``), the runs after are
+``wc_timing_C``.
+
+=============================== ================ ================ ================
+Figure                          tt               ss_cold          ff_hot
+=============================== ================ ================ ================
+Decision end after the rise     5.07 / 5.03      4.98 / 4.85      5.86 / 5.85
+Second pulse start              6.60 / 6.97      8.82 / 7.58      5.17 / 7.35
+pulse_margin_ns                 1.50 / 1.83      3.58 / 2.61      -0.69 / 1.44
+Second pulse end after the rise 8.71 / 12.84     11.60 / 13.03    6.81 / 12.75
+Window closed after the fall    -- / 0.17        -- / 0.29        -- / 0.12
+Next request after the fall     0.63 / 0.63      0.66 / 0.66      0.61 / 0.61
+First pulse of the next request 19.05 to 21.18   21.23 to 24.08   17.63 to 19.29
+=============================== ================ ================ ================
+
+The first pulse is unchanged. The window now closes 0.12 to 0.29 ns after the CLK fall, and a
+request of the other kind reaches the gates 0.6 ns after it, so no stray pulse forms. The bench
+reads at most 13 mV on the idle pulse line there.
+
+A latch that never decides within the high phase leaves decided low, so no second pulse comes. The
+hold switches then stay open and the reservoir is not touched, and the charge that the first pulse
+put on the transfer node is overwritten by the next request's first pulse, so the request is lost
+without a wrong step. A decision later than the high phase less the delay gives a shortened share,
+which moves part of a step in the requested direction. The sequencer issues requests only while
+comp_en is high, so the comparator is clocked in every cycle that carries a second pulse.
+
+The power of the detect block is listed below in uW, before and after, from the same runs. The
+busy figure is over six cycles with a request in each (coarse calibration), the idle figure over
+two cycles without one (measurement windows).
+
+======== ============= =============
+Corner   Busy          Idle
+======== ============= =============
+tt       31.8 / 24.6   26.5 / 15.9
+ss_cold  24.4 / 19.0   20.2 / 12.1
+ff_hot   41.2 / 31.6   34.5 / 20.6
+======== ============= =============
+
+Without requests the block meets its 20 uW at tt. With a request in every cycle it does not, because
+the fall line runs in every cycle and, with the first pulses, takes about 12 uW of it (trial with the
+line held, outside sign-off). The pump bench now clocks a second comparator of its own bias from
+clk_c to time the second pulses. At tt it reads a coarse event of 519.0 uV (509.1 before), a held
+coarse event of 498.6 uV (486.6), a fine event of 107.4 uV (107.5) and a held fine event of 115.6 uV
+(115.8), and 25.8 uW in the detect block driving six pumps (32.1), in ``wc_pump_tt`` and
+``wc_base_pump_tt``.

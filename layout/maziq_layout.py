@@ -551,9 +551,7 @@ def comparator(layout):
     riser(cell, "vss", column["shield"], [s2, s3])
     for net in ("an", "ap"):
         riser(cell, net, column[net], [s2, s3, g4, s4, g5])
-    # Input pair on met1 tracks of one span between vss tracks, under a vss
-    # plate joined to the vss track of s1, with both spines in a column clear
-    # of the clocks and the foot.
+    # input pair on met1, spines in a column clear of the clocks and the foot
     inputs = {"inp": g2.track_y["inp"], "inn": g2.track_y["inn"]}
     span = (column["inp"] - 300, pair[1].gate_x[-2] + 300)
     input_tracks(cell, pair[1], inputs, column, *span, low=200, high=g2.track_y["inn"])
@@ -565,10 +563,12 @@ def comparator(layout):
     middle = (low[0] + low[2]) // 10 * 5
     input_shield(cell, [g2.track_y["vss"], g2.track_y["shield"]], span[0] - 200, span[1] + 200, [low, high],
                  [low[0] + 300, middle, low[2] - 300])
+    riser(cell, "vbc", column["vbc"], [g2], low=200)
+
+    # vss spines beside the input spines
     for x in (column["inp"] - SPINE_STEP, column["inn"] + SPINE_STEP):
         riser(cell, "vss", x, [s1], low=300, high=g2.track_y["inn"])
         via_stack(cell, x, 300, "met2", "met3")
-    riser(cell, "vbc", column["vbc"], [g2], low=200)
     riser(cell, "vbn", column["vbn"], [g1, g2], low=200)
     riser(cell, "foot", column["foot"], [s1, s3])
     riser(cell, "ltail", column["ltail"], [s1, s5])
