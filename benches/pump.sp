@@ -53,8 +53,20 @@ XDEN   en_s   en     vdd 0 drive
 * Bias and pulses
 * ==============================================================================
 XBIAS  iref   en     pre    vbn    vbc    vpre   vdd_b  0 maziq_bias
-XDET   clk    en     up     dn     clk_c  p1 p2 n1 n2 vdd_d 0 maziq_detect
-CCLKC  clk_c  0      20f
+XDET   clk    en     up     dn     decided clk_c p1 p2 n1 n2 vdd_d 0 maziq_detect
+CCLKC  clk_c  0      8f
+
+* The second pulses follow a comparator on clk_c, which a calibration
+* imbalance makes decide in every cycle. It has a bias block of its own, so
+* its kicks stay off the bias of the calibration gain comparator.
+Vtref  vdd    tref   0
+Itref  tref   tiref  5u
+XTBIAS tiref  en     0      tvbn   tvbc   tvpre  vdd_c 0 maziq_bias
+Vtcp   tcp    0      0.95
+Vtcn   tcn    0      0.85
+XCMT   vdd vdd tcp tcn clk_c tvbn tvbc tdec decided vdd_c 0 maziq_comp
+CTDEC  tdec   0      5f
+CDECD  decided 0     4f
 
 * ==============================================================================
 * Pumps
@@ -84,7 +96,7 @@ Vinp   inp    0      {vdd}
 Vinn   inn    0      {vdd}
 Vcp    vcp    0      0.9
 Vcn    vcn    0      0.9
-XCMP   inp inn vcp vcn clk_k vbn vbc dec vdd_c 0 maziq_comp
+XCMP   inp inn vcp vcn clk_k vbn vbc dec cdecided vdd_c 0 maziq_comp
 CDEC   dec    0      5f
 
 * A pump event is a sub-nanosecond charge share. At reltol=1e-3 and a 0.5 ns
