@@ -96,14 +96,16 @@ save v(clk) v(clk_c) v(dec) v(p1) v(p2) v(n2) v(up) v(dn) v(xdet.w2) v(xcmp.outp
 * ==============================================================================
 
 * Bisection of the static input that balances the comparator, read from the
-* latch outputs at the end of the third high phase of a constant input.
+* latch outputs at the end of the third high phase of a constant input. The
+* drawn comparator's own trip lies within 2 mV at every corner, so a range
+* of +/-10 mV in 14 steps resolves it to 1.2 uV.
 setplot const
-let lo = -0.1
-let hi = 0.1
+let lo = -0.01
+let hi = 0.01
 let midv = 0
 let step = 0
 alter vstim pwl = [ 0 0 1 0 ]
-while step < 18
+while step < 14
   let midv = (lo + hi)/2
   alter vtrip dc = const.midv/2
   tran 20p 62n 0 20p

@@ -315,8 +315,9 @@ came from that reading, and the cases N1 to N4 were found while mending them.
        against 0.962 V at tt and 0.770 against 0.818 V at ss_cold, so the model's steps and gain
        were taken at a level the loop did not hold.
      - major
-     - A unity-gain OTA on the replica's mid drives vpre while pre is high (design note 4.4)
-       and PRESET_SWITCH_FIX. The pump bench takes A_cal at the held correction and prints the
+     - A unity-gain OTA on the replica's mid drives vpre while pre is high (design note 4.4),
+       and the preset switches are an lvt nfet and pfet pair with a local inverter of pre (design
+       note 6.9). The pump bench takes A_cal at the held correction and prints the
        level held at DONE (design note 5.13).
      - rows preset_settled at every corner and its four samples, vpre_stability.
    * - E3
@@ -343,13 +344,17 @@ came from that reading, and the cases N1 to N4 were found while mending them.
      - clk_b coupled 0.90 fF onto inn and 0.085 fF onto inp, and the sampled inputs carried -370
        to -470 uV.
      - major
-     - INPUT_FIX
+     - inp and inn drawn as a pair over the foot source between vss spines under a met2 vss plate
+       (design note 8.8). The modeshift bench's sampled inputs fell to -80 to -93 uV, and the
+       clock couplings to under 0.02 fF. The startup bench still reads 82 to 133 uV, the latch kick
+       of one-sided decisions, and the row stands in signoff/pending.
      - row input_shift at every corner; the model takes the clamped and connected shifts of its
        own corner and sample.
    * - E7
      - At ff_hot the second pump pulse rose at 5.17 ns, inside the 6.30 ns decision.
      - minor
-     - PULSE_FIX
+     - The comparator flags its decision (port decided), and the detect block starts the second
+       pulse from a delayed copy of that flag and ends it with CLK (design note 11.1).
      - row pulse_margin at every corner.
    * - E8
      - The agreement figure included the fixed 96-cycle first fine window.
@@ -389,8 +394,9 @@ came from that reading, and the cases N1 to N4 were found while mending them.
      - row offset at every corner and its four samples.
    * - N4
      - The fine reservoirs' own leakage moves the held correction by under 0.01 uV at the input
-       over a window at ff_hot, while the drift bench reads DRIFT_BENCH uV there, so the model's
+       over a window at ff_hot, while the drift bench reads 0.97 uV there (0.18 uV at reltol=1e-4), so the model's
        drift does not match the core's.
      - minor
-     - DRIFT_FIX
+     - None in the model. The drift bench's reading is set partly by its integration tolerance
+       (design note 5.16), and the cause of the rest is open.
      - model bench drift_input_uv beside the drift bench's drift_uv at ff_hot.

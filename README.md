@@ -139,12 +139,12 @@ The configurations in `signoff/` are listed below.
 |------------------------|--------|-----------------------------------------------------------------|
 | signoff/maziq.toml     | models | Every locked row and the project's own rows, on the extracted comparator and pumps where they are drawn, and two planted faults (sequencer window, bias reference) |
 | signoff/maziq_comp.toml| analog | The drawn comparator: DRC, LVS, noise on its extraction, two planted faults |
-| signoff/maziq_pump.toml| analog | The drawn pump: DRC, LVS, coarse step on its extraction          |
+| signoff/maziq_pump.toml| analog | The drawn pump: DRC, LVS, coarse and fine step on its extraction, one planted fault in the fine step's setting element |
 
 ## 6. Benches
 
-The transistor benches are ngspice decks in `benches/`. The comparator, noise, xmit and pump
-benches are plain decks. The preoffset, modeshift, startup, drift and whole benches are command
+The transistor benches are ngspice decks in `benches/`. The comparator, noise, xmit, pump, vpre
+and timing benches are plain decks. The preoffset, modeshift, startup, drift and whole benches are command
 benches driven by `benches/transient.py`, which renders their decks with the sign-off header and
 netlist. The startup, drift and whole benches run the core with the sequencer in d_cosim (Icarus,
 `tb/maziq_bench_top.sv` in one of three tester modes) and each runs three decks at every corner
@@ -162,23 +162,33 @@ and sample:
    they differ by more than 10 %, and prints the window mean and the rms error against the
    intended sequence.
 
-The startup bench stops 64 cycles into the first measurement window. It reads the offset as the
-decision threshold on the noise values of that window (the split with the fewest decisions on the
-wrong side, `maziq/measure.py`), and prints the count's sigma Phi^-1((1 + C/N) / 2) beside it as a
-cross-check. The comparator's own threshold on its sampled inputs is printed apart, because the
-latch kick left at the sampling instant shifts the inputs in both modes (design notes 5.8).
+The startup bench stops 76 cycles into the first measurement window and counts its last 64, after
+the input filters have settled from the clamp release. It reads the offset as the decision
+threshold on the noise values of those cycles, the middle of the whole range of splits with the
+fewest decisions on the wrong side (`maziq/measure.py`), prints the width of that range
+(offset_span_uv), and prints the count's sigma Phi^-1((1 + C/N) / 2) beside it as a cross-check.
+It also prints both reservoirs' distance from vpre at the release of the preset
+(preset_error_mv) and the mean difference between the sampled inputs and the intended noise
+(input_shift_uv). The comparator's own threshold on its sampled inputs is printed apart, because
+the latch kick left at the sampling instant shifts the inputs in both modes (design notes 5.8).
 
 The pre-offset is a 21 mV threshold shift added to the delvto of every finger of the input pair on
 one side, found in the netlist by its nets (gate on inp, drain on an), so the shift is the same on
 the schematic and on an extracted comparator. The drift bench shifts each side in turn. The
 modeshift bench holds the correction that nulls the same shift and compares the comparator inputs
-while clamped and while connected to the filters, with the noise source off.
+while clamped and over a whole 200-cycle window connected to the filters, with the noise source
+off. The pump bench finds the held correction D, takes A_cal at D and the steps of both gears at
+vpre and vpre +/- D/2, and reads the fine reservoirs' drift over a 200-cycle hold from raw vectors.
+The vpre bench loads the preset buffer with both reservoirs and steps its load, and the timing
+bench measures the second pump pulse against the end of a 10 uV decision.
 
-The `model` bench (`benches/model.py`) simulates the comparator's noise, the pump deck, k_ps and
-the input path's response to VDD at its corner and sample, builds the behavioural model of
-`maziq/model.py` from them and prints the resolution and the start-up offset over seeded runs with
-noise present during calibration. The `agreement` bench runs the extracted core's start-up and the
-model's at the same corner with the same noise sequence and prints the difference in settling.
+The `model` bench (`benches/model.py`) simulates the comparator's noise, the pump deck, the
+modeshift deck, k_ps and the input path's response to VDD at its corner and sample, builds the
+behavioural model of `maziq/model.py` from them and prints the resolution of one reading and of a
+step (two readings) and the start-up offset over seeded runs with noise present during
+calibration. The `agreement` bench runs the extracted core's start-up and the
+model's at the same corner with the same noise sequence and prints the difference in settling,
+whole and for the coarse part alone.
 The `logic` bench runs the cocotb bench of the sequencer against the Python class
 `maziq/sequencer.py` and the reset test, and the `flow` bench runs the stock flow of
 `flow/run_flow.sh` and reads its slacks and routing violations. The datasheet is
