@@ -1500,3 +1500,40 @@ clk_c to time the second pulses. At tt it reads a coarse event of 519.0 uV (509.
 coarse event of 498.6 uV (486.6), a fine event of 107.4 uV (107.5) and a held fine event of 115.6 uV
 (115.8), and 25.8 uW in the detect block driving six pumps (32.1), in ``wc_pump_tt`` and
 ``wc_base_pump_tt``.
+
+10.10 Start-up offset with noise at the small fine step
+-------------------------------------------------------
+
+With the first window of note 10.9 the model's start-up offset with noise (model bench, nominal
+samples, extracted comparator and pumps, run folders build/signoff/m4_model_C) is 326 uV at tt,
+323 uV at ss_cold and 379 uV at ff_hot, with means of -106, -134 and -127 uV and sigmas of 73, 63
+and 84 uV. The row model_offset is unmet and stands in signoff/pending. Three attempts are recorded.
+
+1. The first fine window of 96 cycles, 32 at one request per decision, with the fine step of
+   note 6.7 attempt 9: 788, 856 and 759 uV, most of it the first window's short reach (note 10.9).
+2. The first window of 128 cycles, 96 at one request per decision: the figures above. The mean
+   that stays is the bias of case R2 of the plan's review, because the fine event that moves the
+   held correction away from zero is 19 % smaller than the one that moves it back.
+3. Fine levels that follow the reservoir: an lvt nfet follower with its gate on vcal and a pair of
+   lvt diodes set the fine levels about 0.15 V either side of the reservoir, so a fine event no
+   longer depends on the level. On the extracted pump the away and back events differed by 4.7,
+   3.1 and 3.9 % at tt, ss_cold and ff_hot, with fine events of 21 to 24 uV at the input (pump
+   bench, run folders /work/wt_pump2/build/signoff/pl_a10_C, outside this tree). But the up and
+   down moves of one reservoir then differ by 23 % at tt and by a factor of two at ff_hot, and
+   nothing pulls the common mode back, so it falls by about 12 uV at every fine event at ff_hot,
+   some 0.4 V over a 2^20-cycle reading. That pump was not kept.
+
+A fine gear that is both level-independent in the held correction and self-centring in the
+common mode (for example fixed levels for part of the step) is the open design point.
+
+10.11 Planted bias fault
+------------------------
+
+The planted fault that gives the reference diode ten times its width was aimed at the model's
+start-up offset row, which is now unmet without it. Run on a copy with the fault (model bench at
+tt and ff_hot, run folder /tmp/fault_exp/build/signoff/fault_model, outside this tree), A_cal rose
+from 0.315 to 0.538 and the fine event from 24 to 41 uV at tt, and the model's offset moved from
+326 to 321 uV. At ff_hot the comparator that times the second pulses no longer decided, the coarse
+event fell to 93 uV and the fine event to 0.4 uV, and the model bench stopped because the pump
+steps no longer fall toward their source levels. The fault is now aimed at the row pump_coarse_d0,
+whose pump deck is the one the model takes its steps from.

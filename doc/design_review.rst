@@ -292,7 +292,7 @@ Building the model, the sequencer's bench and its flow found the cases below.
 
 The landed core with the comparator and pumps drawn, the model and the sequencer's benches was run
 from a clean clone and its logs, waveforms and extracted netlists were read. The cases E1 to E10
-came from that reading, and the cases N1 to N4 were found while mending them.
+came from that reading, and the cases N1 to N6 were found while mending them.
 
 .. list-table::
    :header-rows: 1
@@ -307,7 +307,10 @@ came from that reading, and the cases N1 to N4 were found while mending them.
      - With noise present during calibration the model's start-up offset was 313.2 uV at ff_hot
        sample 1, over 300 uV, because the fine step was 141 to 155 uV at the input at ff_hot.
      - major
-     - FINE_STEP_FIX
+     - The fine transfer node carries only four minimum switches, the coarse gear moved to the
+       stack node, and the fine levels are a narrower divider of the source chain (design notes
+       6.6, 6.7). The fine event is 14 to 31 uV at the input. The narrow span leaves the R2 bias
+       (N5), so model_offset stays unmet after three attempts (design note 10.10).
      - rows pump_fine_d0 and pump_fine_held at every corner, model_offset at every corner and
        its three samples, pump_fine_step on the drawn pump, the planted reducer fault.
    * - E2
@@ -400,3 +403,18 @@ came from that reading, and the cases N1 to N4 were found while mending them.
      - None in the model. The drift bench's reading is set partly by its integration tolerance
        (design note 5.16), and the cause of the rest is open.
      - model bench drift_input_uv beside the drift bench's drift_uv at ff_hot.
+   * - N5
+     - With the narrow fine span the fine event that moves the held correction away from zero is
+       19 % smaller than the one that moves it back, and the noisy loop's start-up offset mean is
+       -106 to -134 uV, so the model's offset is 323 to 379 uV.
+     - major
+     - Three attempts (design note 10.10); fine levels that follow the reservoir removed the
+       dependence but left the common mode without a restoring force, and were not kept.
+     - row model_offset, in signoff/pending.
+   * - N6
+     - The fine step is a twentieth of the coarse step, and the 96-cycle first window with 32
+       cycles at one request per decision left the transistor start-up 368 uV from balance at
+       ss_cold.
+     - major
+     - First fine window of 128 cycles, 96 at one request per decision (design note 10.9).
+     - row offset at every corner and its four samples; row settle.
