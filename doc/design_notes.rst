@@ -1537,3 +1537,15 @@ from 0.315 to 0.538 and the fine event from 24 to 41 uV at tt, and the model's o
 event fell to 93 uV and the fine event to 0.4 uV, and the model bench stopped because the pump
 steps no longer fall toward their source levels. The fault is now aimed at the row pump_coarse_d0,
 whose pump deck is the one the model takes its steps from.
+
+10.12 Window sum against the late decision
+------------------------------------------
+
+With the first fine window of note 10.9 the stock flow closed with -0.44 ns of setup slack at the
+slow corner (clean-clone CI run at commit 0ca4c38, flow bench). The path ran from dec, at its
+7 ns input delay, through a chain of six full adders into window[7]: synthesis had folded
+``dec ? window + 1 : window - 1`` into one adder with dec in its carry, and a keep attribute on the
+two sums did not stop it. The two neighbours of the window are now written bit by bit from the
+register, so no adder is formed and dec only selects between them. The flow then closed with
+0.249 ns of setup slack and 0.093 ns of hold slack (flow bench, run folder build/signoff/m7_flow),
+and the logic bench and the reset test passed unchanged.

@@ -117,11 +117,22 @@ module maziq_seq #(
     // ==========================================================================
     // The count adds the registered window, so the decision never passes
     // through the 24-bit adder in the half cycle after it settles.
+    // Both neighbours of the window are formed from the register alone, bit
+    // by bit, and dec only selects one. Written as a sum, synthesis folds dec
+    // into the carry of one adder and the late decision ripples through it.
+    logic signed [WINDOW_BITS-1:0] window_up;
+    logic signed [WINDOW_BITS-1:0] window_down;
     logic signed [WINDOW_BITS-1:0] window_next;
     logic signed [COUNT_BITS:0] count_sum;
     logic signed [COUNT_BITS-1:0] count_saturated;
 
-    assign window_next = dec ? window + 9'sd1 : window - 9'sd1;
+    always_comb begin
+        for (int bit_index = 0; bit_index < WINDOW_BITS; bit_index++) begin
+            window_up[bit_index]   = window[bit_index] ^ ((window & ((9'd1 << bit_index) - 9'd1)) == ((9'd1 << bit_index) - 9'd1));
+            window_down[bit_index] = window[bit_index] ^ ((window & ((9'd1 << bit_index) - 9'd1)) == 9'd0);
+        end
+    end
+    assign window_next = dec ? window_up : window_down;
     assign count_sum   = count + window;
     assign count_saturated = (count_sum > COUNT_MAX) ? COUNT_MAX :
                              (count_sum < COUNT_MIN) ? COUNT_MIN :
