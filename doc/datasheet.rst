@@ -129,7 +129,7 @@ With SCAN_IN tied to SCAN_OUT, the 24 shifts leave the count unchanged.
 =============================
 
 The figures below were printed by one clean-clone run of ``.ci/run`` on 8 cores at commit
-7044804. Each gives the least, nominal (tt) and greatest value over the three corners, and over
+ba76b00. Each gives the least, nominal (tt) and greatest value over the three corners, and over
 the mismatch samples where the row has them. The source column says what was simulated:
 "extracted" rows ran the extracted comparator and pumps with the other blocks as schematics, and
 "model" rows ran the behavioural model of section 6 from block simulations at the same corner and
@@ -138,33 +138,38 @@ sample.
 =============================== ======= ======= ======= ====== ============== =========
 Row                             Min     tt      Max     Unit   Limit          Source
 =============================== ======= ======= ======= ====== ============== =========
-Pre-offset at calibration start 21.48   21.94   22.88   mV     >= 20          extracted
-Start-up settling               147     151     171     cycles <= 256         extracted
-Offset after start-up, samples  31.7    0       181.5   uV     <= 300         extracted
-Drift over 200 cycles, ff_hot           5.55            uV     <= 50          extracted
-Count split at +/-1 mV          228     248     256     counts >= 100         extracted
+Pre-offset at calibration start 20.96   21.84   22.91   mV     >= 20          extracted
+Start-up settling               186     186     194     cycles <= 256         extracted
+Offset after start-up, samples  0       0       145.7   uV     <= 300         extracted
+Drift over 200 cycles, ff_hot           0.84            uV     <= 50          extracted
+Count split at +/-1 mV          234     248     256     counts >= 100         extracted
 Count sign errors               0       0       0       errors <= 0           extracted
 Count change while disabled     0       0       0       counts <= 0           extracted
-Analog power, tt                        89.8            uW     <= 110         extracted
-Comparator noise, .noise        362     414     491     uV rms <= 500         extracted
-Resolution, 3 sigma, 2^20       2.02    2.75    4.30    uV     <= 5           model
-Start-up offset with noise      215     236     279     uV     <= 300         model
-Settling, model against core    0.66    0.66    5.26    %      <= 15          model
-Calibration gain A_cal          0.307   0.307   0.317          >= 0.2         extracted
-Decision time at 10 uV          4.92    5.45    6.30    ns     <= 4           extracted
+Analog power, tt                        80.9            uW     <= 110         extracted
+Comparator noise, .noise        359     413     488     uV rms <= 500         extracted
+Resolution, 3 sigma, 2^20       1.84    2.33    2.79    uV     <= 5           model
+Step resolution, two readings   2.58    2.50     4.50    uV     <= 5           model
+Start-up offset with noise      323    326     506    uV     <= 300         model
+Settling, model against core    0       0.54    1.61    %      <= 15          model
+Preset error at release         0.45   0.48    1.91   mV     <= 10          extracted
+Calibration gain A_cal          0.309   0.309   0.319          >= 0.2         extracted
+Decision time at 10 uV          4.78    5.39    6.28    ns     <= 4           extracted
+Second pulse after decision     1.48    1.89    2.71    ns     >= 1           extracted
 Latch precharge level           1.01    1.40    1.77    V      >= 0.4         extracted
-Mode shift, clamp to filters    4.2     12.5    37.2    uV     <= 50          extracted
-Coarse event at the input, D 0  388     509     571     uV     >= 150         extracted
-Fine event at the input, D 0    75      107     141     uV     <= 40          extracted
-Fine event at the input, held D 81      116     150     uV     <= 40          extracted
+Mode shift, clamp to filters    0.04    1.82    1.82    uV     <= 50          extracted
+Sampled-input shift             82.4    101.1   132.5   uV     <= 100         extracted
+Coarse event at the input, D 0  396     475     479     uV     >= 150         extracted
+Fine event at the input, D 0    16.9    24.8    27.3    uV     <= 40          extracted
+Fine event at the input, held D 20.9    29.5    32.3    uV     <= 40          extracted
 =============================== ======= ======= ======= ====== ============== =========
 
-The tt column of the two offset rows and of the resolution row is the nominal tt run, and their
-least and greatest values come from the mismatch samples (four a corner for the offset, three for
-the resolution). The start-up offset with noise is the magnitude of the mean plus 3 sigma over
-3210 seeded start-ups. The power row is judged at tt alone, and the whole bench printed 66.7 uW at
-ss_cold and 132.7 uW at ff_hot. Over the mismatch samples settling took 144 to 173 cycles at tt,
-162 to 208 at ss_cold and 137 to 219 at ff_hot.
+The tt column of the offset, resolution and preset rows is the nominal tt run, and their least
+and greatest values come from the mismatch samples (four a corner for the start-up bench, three
+for the model). The start-up offset with noise is the magnitude of the mean plus 3 sigma over
+3210 seeded start-ups. Four rows are unmet and stand in signoff/pending: the decision time, the
+sampled-input shift, the model's start-up offset with noise and, at two mismatch samples, the
+width of the range of equally good thresholds in the start-up fit (58 and 77 uV against 30 uV).
+The power row is judged at tt alone. Over the mismatch samples settling took 145 to 200 cycles at tt, 159 to 261 at ss_cold and 141 to 242 at ff_hot.
 
 The input stage was characterised at the four crossings of supply, temperature and process that
 design note 9 lists (``signoff sim crossings/maziq.toml xmit``, run folder
@@ -186,32 +191,37 @@ the startup bench of the same CI run.
 ====================
 
 maziq/model.py treats the comparator as a Gaussian CDF. Each cycle it decides one with probability
-Phi((v_in + v_os + A_cal (vcp - vcn) + v_supply) / sigma), and each pump event moves a reservoir a
-fixed share of its distance from the gear's source level, with its own up and down moves. The held
+Phi((v_in + v_os + A_cal (vcp - vcn) + v_supply + v_s) / sigma), and each pump event moves a
+reservoir a fixed share of its distance from the gear's source level, with its own up and down
+moves. v_s is the systematic shift of the sampled inputs, one value while clamped and another while
+connected, so calibration nulls the first and the mode shift stays in the offset. The held
 correction leaks between events. Supply noise of 10 mV rms enters through the comparator's k_ps and
 through the input path's response to VDD with 100 pF on VDDD. The sequencer is the register model
 maziq/sequencer.py, which the cocotb bench checks against the RTL on every edge. Every parameter
-comes from block simulations at the corner and sample (``model`` bench), and the figures of the
+comes from block simulations at the corner and sample (``model`` bench): A_cal at the held
+correction, both gears' steps at vpre and vpre +/- D/2, the leakage over a 200-cycle hold from raw
+vectors, and the sampled-input shifts of the modeshift deck. The figures of the nominal runs of the
 same CI run are listed below.
 
 ============================== ======= ======= ======= ======
 Figure                         tt      ss_cold ff_hot  Unit
 ============================== ======= ======= ======= ======
-Comparator noise sigma         414     362     491     uV rms
-Supply through k_ps            7.4     83.7    11.7    uV rms
+Comparator noise sigma         413     359     488     uV rms
+Supply through k_ps            4.5     53.7    10.1    uV rms
 Supply through the input path  70.5    54.7    87.4    uV rms
-Total noise sigma_t            420     375     499     uV rms
-Gain over 2^20 cycles          1969    2155    1658    counts/uV
-Count sigma over 2^20 cycles   1804    1736    1892    counts
-Resolution, 3 sigma            2.75    2.42    3.42    uV
-Start-up offset, mean          -15.9   -17.6   -10.4   uV
-Start-up offset, sigma         73.2    65.8    89.5    uV
-Settling, mean                 149     161     144     cycles
+Total noise sigma_t            419     368     496     uV rms
+Gain over 2^20 cycles          1995    2232    1687    counts/uV
+Count sigma over 2^20 cycles   1551    1263    1509    counts
+Resolution, 3 sigma            2.33    1.70    2.68    uV
+Step resolution, 3 sigma       2.50    1.77    2.99    uV
+Start-up offset, mean          -106    -134    -127    uV
+Start-up offset, sigma         73.3    63.0    84.1    uV
+Drift over 200 cycles, input   -0.04   -0.03   -0.04   uV
+Settling, mean                 184     193     183     cycles
 ============================== ======= ======= ======= ======
 
 The ``agreement`` bench ran the extracted core's start-up and the model's from the same pre-offset
-and noise sequence, with the inputs clamped during calibration. They settled in 151 and 150
-cycles at tt, 171 and 162 at ss_cold and 147 and 145 at ff_hot.
+and noise sequence, with the inputs clamped during calibration. They settled in 186 and 185 cycles at tt, 194 and 194 at ss_cold and 186 and 183 at ff_hot, and the coarse parts alone agreed within 1.75, 0 and 5.26 %.
 
 The curves below come from the model at tt with the parameters of the same CI run (``make plots``,
 benches/plots.py). The count against the sense drop is shown with the whole bench's 128-cycle
@@ -224,8 +234,9 @@ resolution against the number of measured cycles.
 
 .. image:: resolution_vs_cycles.png
 
-The whole bench was also run at tt with 10 mV rms on VDD (``make supply-run``, design note 10.7).
-Its split at +/-1 mV was 248, and the model predicted 250.6 for the same case.
+The whole bench was also run at tt with 10 mV rms on VDD (``make supply-run``, design note 10.7),
+at commit 7044804, before the preset buffer and the pump of this release. Its split at +/-1 mV was
+248, and the model predicted 250.6 for the same case.
 
 The model's command line (``python -m maziq.model``) runs the thesis's own setting (A Behavioral
 Model of a Built-in Current Sensor for IDDQ Testing, Section 7.7, Table I). Its sweeps of pump
@@ -250,8 +261,8 @@ Figure                                  Value    Unit    Limit
 ======================================= ======== ======= ==========
 Failures of the cocotb bench            0        count   0
 Unknown outputs after reset             0        count   0
-Worst setup slack, slow and fast        0.215    ns      >= 0
-Worst hold slack, slow and fast         0.098    ns      >= 0
+Worst setup slack, slow and fast        0.249    ns      >= 0
+Worst hold slack, slow and fast         0.093    ns      >= 0
 Routing violations                      0        count   0
 ======================================= ======== ======= ==========
 
@@ -263,15 +274,15 @@ flow/routed_image.py (li1 and met1 to met5).
 8. Layout
 =========
 
-The comparator (26.0 x 42.5 um) and the pump (35.6 x 72.3 um) are drawn by layout/maziq_layout.py,
-with a common-centroid input pair. The pictures below show the drawn layouts, not extractions.
+The comparator (26.0 x 43.4 um) and the pump (35.6 x 74.0 um) are drawn by layout/maziq_layout.py,
+with a common-centroid input pair whose inputs run as a pair under a grounded plate. The pictures below show the drawn layouts, not extractions.
 
 .. image:: layout_comp.png
 
 .. image:: layout_pump.png
 
 The core cell places the comparator between the two pumps, the left one mirrored, and measures
-98.5 x 72.3 um.
+98.5 x 74.0 um.
 
 .. image:: layout_core.png
 
@@ -283,12 +294,16 @@ The rows below are not met and stand in signoff/pending with their reasons.
 =========================== =================================================================
 Row                         State
 =========================== =================================================================
-Decision time, 4 ns         5.45 ns at tt, 6.30 ns at ff_hot on the extracted comparator after
-                            three recorded attempts; every decision ends within the 12.5 ns
-                            high phase
-Fine event, 40 uV           75 to 150 uV at the input on the extracted pump after three
-                            recorded attempts; the transfer node's wiring sets it
+Decision time, 4 ns         5.39 ns at tt, 6.28 ns at ff_hot on the extracted comparator after
+                            three recorded attempts; every decision ends within the high
+                            phase, and the second pump pulse follows it
+Start-up offset with noise  323 to 506 uV in the model after three recorded
+                            attempts; the bias of unequal fine events at the held correction
+Sampled-input shift         101 uV at tt and 133 uV at ss_cold against 100 uV after one
+                            recorded attempt; the latch kick of one-sided decisions
+Threshold span              58 and 77 uV at two of twelve mismatch samples against 30 uV,
+                            where the injected noise missed its intended values
 =========================== =================================================================
 
-The stretch row of the resolution (2 uV) is printed and gates nothing. The model gave 2.75 uV at
-tt, 2.42 uV at ss_cold and 3.42 uV at ff_hot there.
+The stretch row of the resolution (2 uV) is printed and gates nothing. The model gave 2.33 uV at
+tt, 1.70 uV at ss_cold and 2.68 uV at ff_hot there.

@@ -33,7 +33,7 @@ is for the picture and later work and is not simulated.
 
 ## 2. Results
 
-Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores at commit 7044804
+Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores at commit ba76b00
 (`signoff run` on the three configurations in `signoff/`). The rows of `signoff/maziq.toml` ran
 on the extracted netlists of the comparator and both pumps, drawn by `layout/maziq_layout.py`,
 with the sense element, input path, bias and detect blocks as schematics, and the model rows ran
@@ -48,57 +48,70 @@ The locked rows are listed below.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Netlist |
 |--------|----|---------|--------|-------|---------|
-| preoffset.pre_offset_mv | 21.94 | 21.48 | 22.88 | >= 20 | extracted comparator and pumps |
-| startup.settle_cycles | 151 | 171 | 147 | <= 256 | extracted comparator and pumps |
-| startup.offset_uv, nominal | 0 | 0 | 78.0 | <= 300 | extracted comparator and pumps |
-| startup.offset_uv, four samples | 31.7 to 97.1 | 68.7 to 181.5 | 38.6 to 76.5 | <= 300 | extracted comparator and pumps |
-| drift.drift_uv | | | 5.55 | <= 50 at ff_hot | extracted comparator and pumps |
-| whole.count_split | 248 | 256 | 228 | >= 100 | extracted comparator and pumps |
+| preoffset.pre_offset_mv | 21.84 | 20.96 | 22.91 | >= 20 | extracted comparator and pumps |
+| startup.settle_cycles | 186 | 194 | 186 | <= 256 | extracted comparator and pumps |
+| startup.offset_uv, nominal | 0 | 14.2 | 19.3 | <= 300 | extracted comparator and pumps |
+| startup.offset_uv, four samples | 0 to 16.7 | 59.0 to 145.7 | 0 to 19.5 | <= 300 | extracted comparator and pumps |
+| drift.drift_uv | | | 0.84 | <= 50 at ff_hot | extracted comparator and pumps |
+| whole.count_split | 248 | 256 | 234 | >= 100 | extracted comparator and pumps |
 | whole.sign_errors | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
 | whole.disabled_change | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
-| whole.power_uw | 89.8 | (66.7) | (132.7) | <= 110 at tt | extracted comparator and pumps |
-| noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
-| model.resolution_uv, three samples | 2.77 to 3.57 | 2.02 to 2.67 | 3.56 to 4.30 | <= 5 | model |
-| model.resolution_uv, nominal (stretch) | 2.75 | 2.42 | 3.42 | <= 2, stretch | model |
-| agreement.settle_error_pct | 0.66 | 5.26 | 1.36 | <= 15 | model against the extracted core |
+| whole.power_uw | 80.9 | | | <= 110 at tt | extracted comparator and pumps |
+| noise.vn_in_uv | 412.8 | 359.4 | 488.3 | <= 500 | extracted comparator |
+| model.resolution_uv, three samples | 2.08 to 2.48 | 1.84 to 2.43 | 2.26 to 2.79 | <= 5 | model |
+| model.resolution_uv, nominal (stretch) | 2.33 | 1.70 | 2.68 | <= 2, stretch | model |
+| agreement.settle_error_pct | 0.54 | 0 | 1.61 | <= 15 | model against the extracted core |
 | logic.failures | 0 | | | <= 0 | RTL |
 | logic.reset_unknowns | 0 | | | <= 0 | RTL |
-| flow.setup_slack_ns | 0.215 | | | >= 0 | routed sequencer, slow and fast corners |
-| flow.hold_slack_ns | 0.098 | | | >= 0 | routed sequencer, slow and fast corners |
+| flow.setup_slack_ns | 0.249 | | | >= 0 | routed sequencer, slow and fast corners |
+| flow.hold_slack_ns | 0.093 | | | >= 0 | routed sequencer, slow and fast corners |
 | flow.route_violations | 0 | | | <= 0 | routed sequencer |
 
-The project's own rows are listed below.
+The project's own rows are listed below. The rows marked pending stand in `signoff/pending` with
+their reasons and recorded attempts, and CI prints them.
 
 | Figure | tt | ss_cold | ff_hot | Limit | Netlist |
 |--------|----|---------|--------|-------|---------|
-| model.offset_3sigma_uv | 236 | 215 | 279 | <= 300 | model |
-| comp.a_cal | 0.307 | 0.316 | 0.317 | >= 0.2 | extracted comparator |
-| comp.decision_ns | 5.45 | 4.92 | 6.30 | <= 4 (unmet, pending) | extracted comparator |
+| startup.preset_error_mv, nominal and four samples | 0.45 to 0.50 | 1.07 to 1.91 | 0.45 to 0.52 | <= 10 | extracted comparator and pumps |
+| startup.offset_span_uv, nominal and four samples | 15.6 to 16.7 | 13.7 to 76.7 | 19.0 to 58.2 | <= 30 (pending) | extracted comparator and pumps |
+| startup.input_shift_uv | 101.1 | 132.5 | 82.4 | <= 100 (pending) | extracted comparator and pumps |
+| vpre.overshoot_pct | 0.05 | 0.001 | 0.09 | <= 10 | schematic bias, extracted pumps |
+| timing.pulse_margin_ns | 1.89 | 2.71 | 1.48 | >= 1 | extracted comparator and pumps |
+| model.offset_3sigma_uv, nominal | 326 | 323 | 379 | <= 300 (pending) | model |
+| model.offset_3sigma_uv, three samples | 338 to 419 | 332 to 475 | 397 to 506 | <= 300 (pending) | model |
+| model.resolution_step_uv, three samples | 2.58 to 3.89 | 3.08 to 3.87 | 3.08 to 4.50 | <= 5 | model |
+| comp.a_cal | 0.309 | 0.318 | 0.319 | >= 0.2 | extracted comparator |
+| comp.decision_ns | 5.39 | 4.78 | 6.28 | <= 4 (pending) | extracted comparator |
 | comp.precharge_v | 1.40 | 1.01 | 1.77 | >= 0.4 | extracted comparator |
 | comp.dec_holds | 1 | 1 | 1 | >= 1 | extracted comparator |
-| modeshift.mode_shift_uv | 12.5 | 4.2 | 37.2 | <= 50 | extracted comparator |
-| pump.coarse_input_d0_uv | 509 | 388 | 571 | >= 150 | extracted comparator and pumps |
-| pump.coarse_input_held_uv | 487 | 381 | 551 | >= 150 | extracted comparator and pumps |
-| pump.fine_input_d0_uv | 107 | 75 | 141 | <= 40 (unmet, pending) | extracted comparator and pumps |
-| pump.fine_input_held_uv | 116 | 81 | 150 | <= 40 (unmet, pending) | extracted comparator and pumps |
-| maziq_comp: noise.vn_in_uv | 414 | 362 | 491 | <= 500 | extracted comparator |
-| maziq_pump: pump_cell.coarse_step_uv | 812 | 743 | 873 | 286 to 1440 | extracted pump |
+| modeshift.mode_shift_uv | 1.82 | 1.17 | 0.04 | <= 50 | extracted comparator |
+| pump.coarse_input_d0_uv | 475 | 396 | 479 | >= 150 | extracted comparator and pumps |
+| pump.coarse_input_held_uv | 455 | 378 | 457 | >= 150 | extracted comparator and pumps |
+| pump.fine_input_d0_uv | 24.8 | 16.9 | 27.3 | <= 40 | extracted comparator and pumps |
+| pump.fine_input_held_uv | 29.5 | 20.9 | 32.3 | <= 40 | extracted comparator and pumps |
+| maziq_comp: noise.vn_in_uv | 412.8 | 359.4 | 488.3 | <= 500 | extracted comparator |
+| maziq_pump: pump_cell.coarse_step_uv | 748 | 707 | 747 | 286 to 1440 | extracted pump |
+| maziq_pump: pump_cell.fine_step_uv | 49.9 | 40.0 | 56.1 | 15 to 58 | extracted pump |
 
-The power row holds at tt alone, so the other corners are printed for information. The logic and
-flow rows run once, with no transistor corner. The decision time and the fine step of the pumps
-stand with their reasons in `signoff/pending`, which CI prints with every other open row, and the
-stretch row of 2 uV is printed and gates nothing. The settling row is judged at the nominal
-sample; over the mismatch samples settling took 144 to 173 cycles at tt, 162 to 208 at ss_cold and
-137 to 219 at ff_hot. All four planted faults were caught: a crossed input-pair drain by LVS and a
-narrow input pair by the noise row (`signoff/maziq_comp.toml`), a measurement window one cycle
-short by the logic bench and a bias reference diode at ten times its width by the model's
-start-up offset row (`signoff/maziq.toml`). The crossings of architecture section 8 are recorded
-in design notes section 9.
+The power row holds at tt alone. The logic and flow rows run once, with no transistor corner. The
+settling row is judged at the nominal sample; over the mismatch samples settling took 145 to 200 cycles at tt, 159 to 261 at ss_cold and 141 to 242 at ff_hot.
+The stretch row of 2 uV is printed and gates nothing, and it is met at ss_cold alone. The model's
+start-up offset with noise misses its row at every corner and sample, because the narrow span of
+the fine gear leaves the bias of unequal fine events at the held correction (design notes 10.9 and
+10.10). The systematic shift of the sampled inputs misses its row at tt and ss_cold (design note
+8.8), and the span of equally good thresholds misses at two mismatch samples where the injected
+noise missed its intended values (design note 5.14). All five planted faults were caught: a
+crossed input-pair drain by LVS and a narrow input pair by the noise row
+(`signoff/maziq_comp.toml`), a fine-level divider diode with its gate on its source by the fine
+step row (`signoff/maziq_pump.toml`), a measurement window one cycle short by the logic bench and
+a bias reference diode at ten times its width by the coarse step row of the pump bench
+(`signoff/maziq.toml`). The crossings of architecture section 8 are recorded in design notes
+section 9.
 
-The drawn comparator is 26.0 x 42.5 um and the drawn pump 35.6 x 72.3 um, so the core cell is
-98.5 x 72.3 um, 12 um taller than the 60 um of the plan. In that run `.ci/run` took 16.8 minutes on
-8 cores and everything that it started used 111 CPU minutes, within the 150 minutes of the plan
-(design notes 5.10 and 5.12).
+The drawn comparator is 26.0 x 43.4 um and the drawn pump 35.6 x 74.0 um, so the core cell is
+98.5 x 74.0 um, 14 um taller than the 60 um of the plan. In that run `.ci/run` took 23.0
+minutes on 8 cores and everything that it started used 147 CPU minutes, within the 150 minutes
+of the plan.
 
 ## 3. Tools
 
