@@ -6,7 +6,7 @@ PYTHON  ?= build/venv/bin/python
 IVERILOG = iverilog -g2012
 VVP      = build/vvp
 
-.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots supply-run clean
+.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots supply-run montecarlo clean
 
 all: sim
 
@@ -83,6 +83,14 @@ sweeps: build/venv/bin/python
 # Whole circuit at tt with 10 mV rms on VDD, beside the model's prediction
 supply-run: sim layout build/venv/bin/python
 	signoff sim signoff/maziq.toml supply --corner tt --samples 0 --out build/signoff/supply_run
+
+# Thirty mismatch samples a corner of the start-up, noise and model benches,
+# then their statistics and histograms in doc/
+MC_LABEL ?= signoff run of montecarlo/maziq.toml at $(shell git rev-parse --short HEAD)
+montecarlo: sim layout build/venv/bin/python
+	-signoff run montecarlo/maziq.toml -j 8 > build/signoff.maziq_montecarlo.log 2>&1
+	tail -n 40 build/signoff.maziq_montecarlo.log
+	$(PYTHON) montecarlo/summary.py --output doc --label "$(MC_LABEL)"
 
 # Datasheet curves from the spec folder of a sign-off run of signoff/maziq.toml
 RUNS  ?= build/signoff/maziq/spec

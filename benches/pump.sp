@@ -132,6 +132,9 @@ destroy op1
 * holds it. Each trial's maximum step is 0.1 ns: at tt it gave the same 12
 * bisection steps as 20 ps, at half the time (design note 6.3). The pump
 * clock is stopped, because only the comparator's own clock acts here.
+* The trips about D are searched within 1.6 mV of the chord's line, in 6
+* steps to the same 49 uV as 12 steps over +/-0.1 V, and searched again
+* over +/-0.1 V when the trip lies at an end of that window.
 let clock_high = vdd
 alter vclk pulse = [ 0 0 0 0.1n 0.1n 12.4n 25n ]
 let dcal = vector(4)
@@ -149,12 +152,16 @@ while idx < 4
   alter vcn dc = const.vres - const.dcal[const.idx]/2
   let lo = -0.1
   let hi = 0.1
+  let steps = 10
+  if idx > 1
+    let lo = trip_centre - a_chord*dcal[idx] - 1.5625e-3
+    let hi = lo + 3.125e-3
+    let steps = 6
+  end
+  let lo_start = lo
+  let hi_start = hi
   let midv = 0
   let step = 0
-  let steps = 12
-  if idx < 2
-    let steps = 10
-  end
   while step < steps
     let midv = (lo + hi)/2
     alter vinp dc = vdd + const.midv/2
@@ -170,8 +177,30 @@ while idx < 4
     destroy $curplot
     setplot const
     let step = step + 1
+    if step = steps
+      if idx > 1
+        if lo = lo_start
+          let lo = -0.1
+          let hi = 0.1
+          let steps = 12
+          let step = 0
+          let lo_start = lo
+        end
+        if hi = hi_start
+          let lo = -0.1
+          let hi = 0.1
+          let steps = 12
+          let step = 0
+          let hi_start = hi
+        end
+      end
+    end
   end
   let trip[idx] = (lo + hi)/2
+  if idx = 1
+    let trip_centre = (trip[0] + trip[1])/2
+    let a_chord = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
+  end
   let idx = idx + 1
 end
 let a_chord = -(trip[0] - trip[1])/(dcal[0] - dcal[1])
