@@ -489,6 +489,21 @@ kick, which at ff_hot with the preset of note 4.4 is as large as the drift itsel
 mean over 8 cycles, which gave +1.18 and -1.08 uV over 190 cycles on the same waveforms (run
 folder build/signoff/me_drift_ff).
 
+5.17 Trip search about the held correction
+-------------------------------------------
+
+The pump deck runs in the pump bench, in every run of the model and agreement benches and under
+the planted bias fault, 21 times in CI, and its 44 trip trials took about 41 of its 125 s at tt.
+The two trips about D now start from the line through the two chord trips, within 1.6 mV of it,
+and reach the same 49 uV bracket in 6 steps in place of 12. A search that ends at an edge of that
+window is run again over +/-0.1 V. Run beside the former deck on the same loaded machine, the deck
+took 142 s against 152 s at tt (run folder build/signoff/own_pump, extracted comparator and
+pumps), and every printed figure at tt was unchanged. At ss_cold sample 2 A_cal moved by one step
+of the search (0.340576 to 0.339355), and the model's resolution there moved from 1.84 to 2.07 uV
+with the same seeds, because a changed parameter changes every seeded start-up that follows it.
+That move lies within the figure's own spread: 3 sigma taken from 30 seeds carries about 13 %
+(1 / sqrt(58)) of sampling error.
+
 6. Pumps
 ========
 
