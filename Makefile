@@ -76,7 +76,7 @@ whole: sim layout build/venv/bin/python
 # ==============================================================================
 # Recorded runs outside CI
 # ==============================================================================
-# Model sweeps in the thesis's setting, written to doc/ as CSV and PNG
+# Model sweeps, in the thesis's setting and of MAZIQ from tests/cases, into doc/
 sweeps: build/venv/bin/python
 	$(PYTHON) benches/sweeps.py --output doc
 

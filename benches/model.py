@@ -142,6 +142,22 @@ def parameters(noise, pumps, coupling, taps, shifts=None):
         path_taps=tuple(float(tap) for tap in taps), path_lead=PATH_LEAD)
 
 
+def tap_name(index):
+    return f"path_tap_{index - PATH_LEAD:+03d}".replace("+", "p").replace("-", "m")
+
+
+def parameters_from_log(text):
+    """The model's parameters again from the figures that a bench run printed."""
+    figures = read_figures(text)
+    pick = lambda names: {name: require(figures, name) for name in names}
+    noise = pick(["noise_uv", "balance_correction_mv", "noise_reservoir_level_v"])
+    pumps = pick(PUMP_FIGURES + PUMP_READINGS)
+    coupling = pick(["k_ps", "trip_low_uv", "trip_high_uv", "path_dc", "path_peak"])
+    shifts = pick(["clamped_mean_uv", "connected_mean_uv", "mode_shift_signed_uv"])
+    taps = [require(figures, tap_name(index)) for index in range(PATH_GRID)]
+    return parameters(noise, pumps, coupling, taps, shifts)
+
+
 def print_parameters(noise, pumps, coupling, taps, values, shifts):
     show = transient.print_figure
     for name, value in {**noise, **pumps, **coupling, **shifts}.items():
@@ -160,7 +176,7 @@ def print_parameters(noise, pumps, coupling, taps, values, shifts):
     show("leak_at_vpre_uv_per_cycle", values.leak.at_reference * 1e6, "{:.5g}")
     show("leak_slope_per_cycle", -values.leak.rate, "{:.5g}")
     for index, tap in enumerate(taps):
-        show(f"path_tap_{index - PATH_LEAD:+03d}".replace("+", "p").replace("-", "m"), tap, "{:.5g}")
+        show(tap_name(index), tap, "{:.5g}")
     show("supply_rms_mv", values.supply_rms * 1e3)
     show("supply_kps_uv", abs(values.k_ps) * values.supply_rms * 1e6)
     show("supply_path_uv", values.path_rms * 1e6)
@@ -208,6 +224,12 @@ def main():
     show("offset_3sigma_uv", result["offset_3sigma"] * 1e6)
     show("resolution_uv", result["resolution"] * 1e6)
     show("resolution_step_uv", result["step_resolution"] * 1e6)
+
+    # the same resolution from the windows' autocovariance, with far less scatter
+    show("resolution_stationary_uv", result["stationary_resolution"] * 1e6)
+    show("resolution_count_part_uv", result["count_resolution"] * 1e6)
+    show("resolution_window_part_uv", result["residual_resolution"] * 1e6)
+    show("window_correlation", result["window_correlation"], "{:.3f}")
 
     times = os.times()
     show("behaviour_cpu_s", behaviour, "{:.1f}")

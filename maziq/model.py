@@ -346,7 +346,8 @@ def advance_measurement(sequencer, decisions):
     sequencer.window = window
     sequencer.mode = np.full(sequencer.runs, CALIBRATE, dtype=np.int64)
     sequencer.cycle = np.zeros(sequencer.runs, dtype=np.int64)
-    sequencer.net = np.zeros(sequencer.runs, dtype=np.int64)
+    if not sequencer.carry_net:
+        sequencer.net = np.zeros(sequencer.runs, dtype=np.int64)
     sequencer.up = np.zeros(sequencer.runs, dtype=bool)
     sequencer.dn = np.zeros(sequencer.runs, dtype=bool)
 
@@ -385,32 +386,66 @@ def simulate(parameters, runs, windows, seed, drop=0.0, injected=None):
     return Result(counts, gain, start_offset, settle, coarse, offsets)
 
 
-WINDOWS_2_20 = math.ceil(2 ** 20 / 200)     # 5243 = 49 x 107
+MEASURED_CYCLES = 2 ** 20
+WINDOWS_2_20 = math.ceil(MEASURED_CYCLES / 200)     # 5243 = 49 x 107
+SETTLED_WINDOWS = 4         # windows of each segment left out of the stationary estimate
+CORRELATION_LAGS = 40
+
+
+def window_count(window_cycles):
+    """Measurement windows in a reading of 2^20 cycles."""
+    return math.ceil(MEASURED_CYCLES / window_cycles)
+
+
+def stationary_spread(window_offsets, windows, cycles, gain):
+    """sigma of one reading from the held offsets' autocovariance and the count's own spread.
+
+    The held offset of each window is taken as a stationary sequence once the
+    start-up has faded, so the spread of its mean over a whole reading is the
+    sum of its autocovariance, which many short segments estimate with far
+    less scatter than the spread over a few seeds. The decisions add their
+    binomial spread, cycles / gain^2.
+    """
+    settled = window_offsets[SETTLED_WINDOWS:]
+    if len(settled) < 2:
+        raise MeasurementError("too few windows a segment for the stationary estimate")
+    deviation = settled - np.mean(settled)
+    lags = min(CORRELATION_LAGS, len(settled) - 1)
+    covariance = [float(np.mean(deviation[lag:] * deviation[:len(deviation) - lag])) for lag in range(lags)]
+    residual = max(covariance[0] + 2 * sum(covariance[1:]), 0.0) / windows
+    return math.sqrt(residual + cycles / gain ** 2), math.sqrt(residual), covariance[1] / covariance[0] if covariance[0] else 0.0
 
 
 def resolution(parameters, seeds=30, segments=107, seed=0):
     """3 sigma of C / G over seeded runs of 2^20 measurement cycles, in volts.
 
-    Each run's 5243 windows are simulated as segments of 49 windows, each
-    after a start-up of its own, side by side. The fine loop forgets its
-    state within a window or two, so the segments' counts add up as one
-    run's would. Every start-up also gives one sample of the offset. A step
-    is read as the difference of two readings, so the runs are also taken
-    in pairs, the first half against the second, for the step's spread.
+    Each run's windows are simulated as segments, each after a start-up of
+    its own, side by side. The fine loop forgets its state within a few
+    windows, so the segments' counts add up as one run's would. Every
+    start-up also gives one sample of the offset. A step is read as the
+    difference of two readings, so the runs are also taken in pairs, the
+    first half against the second, for the step's spread.
     """
     if seeds < 4 or seeds % 2:
         raise MeasurementError("the spreads need an even number of seeds, four at least")
-    windows = WINDOWS_2_20 // segments
-    if windows * segments != WINDOWS_2_20:
-        raise MeasurementError(f"{segments} segments do not divide {WINDOWS_2_20} windows")
+    total = window_count(parameters.window_cycles)
+    windows = total // segments
+    if windows * segments != total:
+        raise MeasurementError(f"{segments} segments do not divide {total} windows")
     result = simulate(parameters, seeds * segments, windows, seed)
     counts = result.counts.reshape(seeds, segments).sum(axis=1)
     gains = result.gain.reshape(seeds, segments).sum(axis=1)
     gain = float(np.mean(gains))
     estimates = counts / gain
+    cycles = total * parameters.window_cycles
+    stationary, residual, correlation = stationary_spread(result.window_offsets, total, cycles, gain)
     return {
         "resolution": 3 * float(np.std(estimates, ddof=1)),
         "step_resolution": 3 * float(np.std(estimates[:seeds // 2] - estimates[seeds // 2:], ddof=1)),
+        "stationary_resolution": 3 * stationary,
+        "residual_resolution": 3 * residual,
+        "count_resolution": 3 * math.sqrt(cycles) / gain,
+        "window_correlation": correlation,
         "gain": gain,
         "count_mean": float(np.mean(counts)),
         "count_sigma": float(np.std(counts, ddof=1)),
@@ -423,27 +458,42 @@ def resolution(parameters, seeds=30, segments=107, seed=0):
         "settle_max": int(np.max(result.settle)),
         "runs": seeds,
         "start_ups": seeds * segments,
-        "cycles": windows * segments * parameters.window_cycles,
+        "cycles": cycles,
     }
 
 
 # ==============================================================================
 # Setting of the thesis (Section 7.1)
 # ==============================================================================
-def thesis(pump_up, pump_down, offset, noise, measure, calibrate, initial, cycles, seed, drop=0.0):
+THESIS_INPUT_SPAN = 1e-3   # the gain is the slope of a line through counts at inputs of -1 to +1 mV
+THESIS_INPUT_POINTS = 21
+THESIS_GAIN_CYCLES = 1e6    # gain per 1M measurement cycles, offset per run
+
+
+def thesis(pump_up, pump_down, offset, noise, measure, calibrate, initial, cycles, seed,
+           span=THESIS_INPUT_SPAN, points=THESIS_INPUT_POINTS):
     """One run of the thesis's sampled-data model.
 
     One calibration voltage is added at the comparator input. During
-    calibration a one lowers it by the pump-up step and a zero raises it by
-    the pump-down step, on the next cycle. Calibration runs for the initial
-    cycles and then alternates with measurement. There is no drift and no
-    supply noise. Returns the gain in counts per volt, the up/down count and
-    the rms spread of the calibration voltage within a calibration window.
+    calibration the input is zero, and a one lowers the calibration voltage
+    by the pump-up step and a zero raises it by the pump-down step, on the
+    next cycle. Calibration runs for the initial cycles and then alternates
+    with measurement. There is no drift and no supply noise.
+
+    The thesis reads its gain off a line through the count against the input
+    voltage (its Fig. 16), not as the slope at zero, so the run is repeated
+    at inputs spread evenly over +/-span with the same draws. Calibration
+    never sees the input, so every input shares one calibration history.
+    Returns the fitted gain and the slope at zero in counts per volt over
+    the run's measured cycles, the count at zero input, the measured cycles
+    and the rms spread of the calibration voltage within a calibration window.
     """
     generator = np.random.default_rng(seed)
+    inputs = np.linspace(-span, span, points) if points > 1 else np.zeros(1)
     calibration = 0.0
-    count = 0
-    gain = 0.0
+    counts = np.zeros(len(inputs), dtype=np.int64)
+    slope = 0.0
+    measured = 0
     spreads = []
     schedule = [("calibrate", min(initial, cycles))]
     cycle = schedule[0][1]
@@ -457,10 +507,11 @@ def thesis(pump_up, pump_down, offset, noise, measure, calibrate, initial, cycle
     for index, (mode, length) in enumerate(schedule):
         uniform = generator.random(length)
         if mode == "measure":
-            x = drop + offset + calibration
-            decisions = decide(np.full(length, x), noise, uniform)
-            count += int(np.sum(np.where(decisions, 1, -1)))
-            gain += length * float(local_gain(np.array(x), noise))
+            x = offset + calibration
+            ones = uniform[:, None] < ndtr((inputs[None, :] + x) / noise)
+            counts += 2 * np.sum(ones, axis=0) - length
+            slope += length * float(local_gain(np.array(x), noise))
+            measured += length
             continue
         levels = np.empty(length)
         for k in range(length):
@@ -470,7 +521,16 @@ def thesis(pump_up, pump_down, offset, noise, measure, calibrate, initial, cycle
         if index > 0:
             spreads.append(float(np.var(levels)))
     spread = math.sqrt(float(np.mean(spreads))) if spreads else math.nan
-    return {"gain": gain, "count": count, "calibration_sigma": spread}
+    gain = float(np.polyfit(inputs, counts, 1)[0]) if len(inputs) > 1 else math.nan
+    zero = int(counts[np.argmin(np.abs(inputs))])
+    return {"gain": gain, "slope": slope, "count": zero, "measured": measured, "calibration_sigma": spread}
+
+
+def thesis_figures(result):
+    """Gain per uV per 1M measurement cycles, as Table I gives it, with the slope at zero."""
+    scale = 1e-6 * THESIS_GAIN_CYCLES / result["measured"]
+    return {"gain_counts_per_uv": result["gain"] * scale, "slope_counts_per_uv": result["slope"] * scale,
+            "output_offset_counts": result["count"], "calibration_sigma_uv": result["calibration_sigma"] * 1e6}
 
 
 # ==============================================================================
@@ -511,10 +571,11 @@ def main(argv=None):
 
     result = thesis(arguments.pump_up, arguments.pump_down, arguments.offset, arguments.noise, arguments.measure,
                     arguments.calibrate, arguments.initial, arguments.cycles, arguments.seed)
-    per_million = 1e6 / arguments.cycles
-    print(f"gain_counts_per_uv = {result['gain'] * 1e-6 * per_million:.1f}")
-    print(f"output_offset_counts = {result['count']:d}")
-    print(f"calibration_sigma_uv = {result['calibration_sigma'] * 1e6:.3g}")
+    figures = thesis_figures(result)
+    print(f"gain_counts_per_uv = {figures['gain_counts_per_uv']:.1f}")
+    print(f"slope_counts_per_uv = {figures['slope_counts_per_uv']:.1f}")
+    print(f"output_offset_counts = {figures['output_offset_counts']:d}")
+    print(f"calibration_sigma_uv = {figures['calibration_sigma_uv']:.3g}")
     return 0
 
 

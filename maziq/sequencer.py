@@ -26,10 +26,15 @@ class Sequencer:
     a level given to fall() acts from the third call on. A measurement
     window joins the count one edge after its last decision, on the first
     edge of the calibration window that follows it.
+
+    The fine gear's net count is carried over each measurement window, as
+    in the RTL. carry_net=False clears it there instead, which the model
+    sweeps use to show what the carry is worth.
     """
 
     def __init__(self, runs=1, preset_cycles=32, lock_span=16, lock_reversals=4, coarse_limit=1024,
-                 first_fine_cycles=128, first_fine_fast=96, window_cycles=200, decimation=8):
+                 first_fine_cycles=128, first_fine_fast=64, first_fine_decimation=2, window_cycles=200, decimation=8,
+                 carry_net=True):
         self.runs = runs
         self.preset_cycles = preset_cycles
         self.lock_span = lock_span
@@ -39,6 +44,8 @@ class Sequencer:
         self.first_fine_fast = first_fine_fast
         self.window_cycles = window_cycles
         self.decimation = decimation
+        self.first_fine_decimation = first_fine_decimation
+        self.carry_net = carry_net
         self.reset()
 
     # ==========================================================================
@@ -119,8 +126,9 @@ class Sequencer:
         # fine decimation
         fine_fast = (mode == FIRST_FINE) & (cycle < self.first_fine_fast)
         net_next = np.where(fine_fast, 0, np.where(dec, net + 1, net - 1))
-        fine_dn = np.where(fine_fast, dec, net_next >= self.decimation)
-        fine_up = np.where(fine_fast, ~dec, net_next <= -self.decimation)
+        decimation = np.where(mode == FIRST_FINE, self.first_fine_decimation, self.decimation)
+        fine_dn = np.where(fine_fast, dec, net_next >= decimation)
+        fine_up = np.where(fine_fast, ~dec, net_next <= -decimation)
 
         # window sum with saturation, from the registered window
         window_next = np.where(dec, self.window + 1, self.window - 1)
@@ -194,7 +202,8 @@ class Sequencer:
         end = sel & last(self.window_cycles)
         new["mode"] = np.where(end, CALIBRATE, new["mode"])
         new["cycle"] = np.where(end, 0, np.where(sel, cycle + 1, new["cycle"]))
-        new["net"] = np.where(end, 0, new["net"])
+        if not self.carry_net:
+            new["net"] = np.where(end, 0, new["net"])
 
         for name, value in new.items():
             setattr(self, name, value)

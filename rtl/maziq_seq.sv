@@ -8,10 +8,11 @@ module maziq_seq #(
     parameter int LOCK_SPAN         = 16,
     parameter int LOCK_REVERSALS    = 4,
     parameter int COARSE_LIMIT      = 1024,
-    parameter int FIRST_FINE_CYCLES = 128,
-    parameter int FIRST_FINE_FAST   = 96,
-    parameter int WINDOW_CYCLES     = 200,
-    parameter int DECIMATION        = 8
+    parameter int FIRST_FINE_CYCLES     = 128,
+    parameter int FIRST_FINE_FAST       = 64,
+    parameter int FIRST_FINE_DECIMATION = 2,
+    parameter int WINDOW_CYCLES         = 200,
+    parameter int DECIMATION            = 8
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -43,6 +44,7 @@ module maziq_seq #(
 
     localparam int COUNT_BITS  = 24;
     localparam int WINDOW_BITS = 9;
+    localparam int NET_BITS    = $clog2(DECIMATION > FIRST_FINE_DECIMATION ? DECIMATION : FIRST_FINE_DECIMATION) + 2;
     localparam logic signed [COUNT_BITS-1:0] COUNT_MAX = (1 <<< (COUNT_BITS - 1)) - 1;
     localparam logic signed [COUNT_BITS-1:0] COUNT_MIN = -COUNT_MAX;
 
@@ -55,7 +57,7 @@ module maziq_seq #(
     logic previous_dec;
     logic have_previous;
     logic [LOCK_SPAN-1:0] reversals;
-    logic signed [4:0] net;
+    logic signed [NET_BITS-1:0] net;
     logic signed [WINDOW_BITS-1:0] window;
     logic window_valid;
     logic signed [COUNT_BITS-1:0] count;
@@ -102,15 +104,26 @@ module maziq_seq #(
     // ==========================================================================
     // Fine decimation
     // ==========================================================================
-    logic signed [4:0] net_next;
+    // Both neighbours of the net count and their threshold tests come from
+    // registers, and the late decision only selects between them.
+    localparam logic signed [NET_BITS-1:0] FINE_LIMIT  = NET_BITS'(DECIMATION);
+    localparam logic signed [NET_BITS-1:0] FIRST_LIMIT = NET_BITS'(FIRST_FINE_DECIMATION);
+
+    logic signed [NET_BITS-1:0] limit;
+    logic signed [NET_BITS-1:0] net_up;
+    logic signed [NET_BITS-1:0] net_down;
+    logic signed [NET_BITS-1:0] net_next;
     logic fine_fast;
     logic fine_dn;
     logic fine_up;
 
+    assign limit     = (mode == FIRST_FINE) ? FIRST_LIMIT : FINE_LIMIT;
+    assign net_up    = net + 1;
+    assign net_down  = net - 1;
     assign fine_fast = (mode == FIRST_FINE) && (cycle < FIRST_FINE_FAST);
-    assign net_next  = fine_fast ? 5'sd0 : (dec ? net + 5'sd1 : net - 5'sd1);
-    assign fine_dn   = fine_fast ? dec  : (net_next >= DECIMATION);
-    assign fine_up   = fine_fast ? !dec : (net_next <= -DECIMATION);
+    assign net_next  = fine_fast ? '0 : (dec ? net_up : net_down);
+    assign fine_dn   = fine_fast ? dec  : (dec ? (net_up >= limit) : (net_down >= limit));
+    assign fine_up   = fine_fast ? !dec : (dec ? (net_up <= -limit) : (net_down <= -limit));
 
     // ==========================================================================
     // Window sum with saturation
@@ -225,7 +238,7 @@ module maziq_seq #(
 
                         up <= fine_up;
                         dn <= fine_dn;
-                        net <= (fine_up || fine_dn) ? 5'sd0 : net_next;
+                        net <= (fine_up || fine_dn) ? '0 : net_next;
                         if (cycle == ((mode == FIRST_FINE) ? FIRST_FINE_CYCLES : WINDOW_CYCLES) - 1) begin
                             mode         <= MEASURE;
                             cycle        <= '0;
@@ -237,13 +250,13 @@ module maziq_seq #(
                         end
                     end
 
-                    // decisions summed into the window
+                    // decisions summed into the window, net count held for
+                    // the next calibration window
                     MEASURE: begin
                         window <= window_next;
                         if (cycle == WINDOW_CYCLES - 1) begin
                             mode  <= CALIBRATE;
                             cycle <= '0;
-                            net   <= '0;
                         end else begin
                             cycle <= cycle + 1'b1;
                         end

@@ -73,7 +73,8 @@ def test_thesis_setting_without_pumps_has_the_cdf_slope():
     offset, cycles = 100e-6, 400_000
     result = model.thesis(0.0, 0.0, offset, SIGMA, 200, 200, 0, cycles, seed=5)
     measured_cycles = cycles // 2
-    assert result["gain"] == pytest.approx(2 * measured_cycles * norm.pdf(offset / SIGMA) / SIGMA, rel=1e-9)
+    assert result["measured"] == measured_cycles
+    assert result["slope"] == pytest.approx(2 * measured_cycles * norm.pdf(offset / SIGMA) / SIGMA, rel=1e-9)
     expected = measured_cycles * (2 * norm.cdf(offset / SIGMA) - 1)
     assert abs(result["count"] - expected) < 4 * math.sqrt(measured_cycles)
 
@@ -284,7 +285,7 @@ ARGUMENTS = ["--pump-up", "84e-6", "--pump-down", "47e-6", "--offset", "37e-3", 
 def test_command_line_prints_three_figures(capsys):
     assert model.main(ARGUMENTS) == 0
     names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
-    assert names == ["gain_counts_per_uv", "output_offset_counts", "calibration_sigma_uv"]
+    assert names == ["gain_counts_per_uv", "slope_counts_per_uv", "output_offset_counts", "calibration_sigma_uv"]
 
 
 @pytest.mark.parametrize("change", [("--noise", None), ("--noise", "half"), ("--noise", "-5e-4"), ("--cycles", "1000"),

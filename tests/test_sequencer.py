@@ -70,9 +70,47 @@ def test_first_fine_window_then_decimation():
     for cycle in range(128):
         sequencer.fall(True)
         requests += int(sequencer.dn[0])
-    # 96 cycles at one request per decision, then one per 8 net decisions
-    assert requests == 96 + 4
+    # 64 cycles at one request per decision, then one per 2 net decisions
+    assert requests == 64 + 32
     assert sequencer.mode[0] == MEASURE and sequencer.done[0]
+
+
+def test_calibration_windows_request_once_per_8_net_decisions():
+    sequencer = locked_sequencer()
+    run_to(sequencer, CALIBRATE, dec=True)
+    requests = []
+    for _ in range(WINDOW):
+        sequencer.fall(True)
+        requests.append(bool(sequencer.dn[0]))
+    assert sum(requests) == WINDOW // 8
+
+
+def net_after_a_measurement_window(carry_net):
+    sequencer = Sequencer(carry_net=carry_net)
+    run_to(sequencer, COARSE)
+    for dec in [False, True, False, True, False]:
+        sequencer.fall(dec)
+    run_to(sequencer, CALIBRATE, dec=True)
+
+    # alternate, then end the window six net decisions up
+    for cycle in range(WINDOW - 6):
+        sequencer.fall(cycle % 2 == 1)
+    for _ in range(6):
+        sequencer.fall(True)
+    assert sequencer.mode[0] == MEASURE and sequencer.net[0] == 6
+    for _ in range(WINDOW):
+        sequencer.fall(False)
+    assert sequencer.mode[0] == CALIBRATE
+    requests = []
+    for _ in range(2):
+        sequencer.fall(True)
+        requests.append(bool(sequencer.dn[0]))
+    return requests
+
+
+def test_net_count_is_carried_over_the_measurement_window():
+    assert net_after_a_measurement_window(carry_net=True) == [False, True]
+    assert net_after_a_measurement_window(carry_net=False) == [False, False]
 
 
 def measured_window(sequencer, dec=True):
