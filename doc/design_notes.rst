@@ -1330,12 +1330,10 @@ scatter of a 30-seed spread, and the window-to-window correlation of the residua
 at lag 1. The behavioural part of one model run takes about 15 s of CPU and the whole bench about
 2 minutes.
 
-The command-line mode follows the thesis's own setting (Section 7.7, Table I). Its output offsets
-agree with Table I within 0.6 to 4 % wherever the up and down steps differ. Its gains are 1.15 to
-2.9 times below Table I's and follow the thesis's own Eq. 4.5, and Table I's gain does not scale as
-1 / sigma, so the table's gain column was not reproduced. The 1 uV pump case of Table I cannot null
-a 37 mV offset in 1000 initial cycles as stated, and the model gives +35632 counts there against
--92.
+The command-line mode follows the thesis's own setting (Section 7.7, Table I). Its first
+comparison read the gain as the slope at zero input over all cycles, found gains 1.15 to 2.9 times
+below Table I's and left the gain column unreproduced. Note 10.17 gives the cause and the
+comparison that replaced it.
 
 10.5 Noise and comparator benches' bias
 ---------------------------------------
@@ -1549,3 +1547,216 @@ two sums did not stop it. The two neighbours of the window are now written bit b
 register, so no adder is formed and dec only selects between them. The flow then closed with
 0.249 ns of setup slack and 0.093 ns of hold slack (flow bench, run folder build/signoff/m7_flow),
 and the logic bench and the reset test passed unchanged.
+
+10.13 Resolution floor of alternating windows
+---------------------------------------------
+
+Over a reading of N = 2^20 measured cycles the count's own spread is sqrt(N) decisions, which is
+3 sigma_t / (0.798 sqrt(N)) at 3 sigma at the input, 1.54 uV at tt. The correction that a
+measurement window holds is what the fine loop made of the calibration decisions before it, and
+the net count stays bounded only while those decisions balance. The mean correction over a reading
+is therefore uncertain by about the mean of 2^20 calibration decisions, sigma / (0.798 sqrt(N)),
+at the comparator noise alone because the clamp keeps the input path out. With calibration and
+measurement windows of equal length one reading cannot do better than about sqrt(2) times the
+count's own spread. With the block parameters of the clean-clone CI run at commit ba76b00 this
+floor is 2.16 uV at tt, 1.93 uV at ss_cold and 2.55 uV at ff_hot. A fast loop (small M) adds the
+spread of each window's own estimate, and a slow one approaches the floor.
+
+The 30-seed spread that the resolution rows print scatters by about 13 % from run to run. The
+model bench now also prints the same resolution from the autocovariance of the held offsets over
+all 3210 segments, with the count's binomial spread added (resolution_stationary_uv). At tt,
+ss_cold and ff_hot the CI parameters give 2.28, 2.00 and 2.68 uV that way against the printed
+2.33, 1.70 and 2.68 uV, so the stretch row's pass at ss_cold was a favourable draw of seeds.
+
+10.14 Fine-gear settings from the model sweeps
+----------------------------------------------
+
+``make sweeps`` now also runs the behavioural model of this design from the parameters that the
+model bench printed at each corner in the clean-clone CI run at commit ba76b00 (tests/cases, with
+the extracted comparator and pumps). It writes doc/sweep_model_decimation, _first_window, _window,
+_filter and _noise (CSV and PNG). The figures below are the stationary estimate of note 10.13, in uV
+at 3 sigma for one reading, with the first fine window of note 10.15.
+
+=========================== ======= ======= =======
+Decimation M, net count     tt      ss_cold ff_hot
+=========================== ======= ======= =======
+4, cleared                  2.41    2.09    2.81
+8, cleared (before)         2.28    2.00    2.68
+16, cleared                 2.33    2.05    2.73
+32, cleared                 3.20    1.93    3.90
+4, carried                  2.38    2.09    2.79
+8, carried (chosen)         2.25    2.00    2.64
+16, carried                 2.22    1.95    2.60
+32, carried                 2.19    1.53    2.56
+Floor, note 10.13           2.16    1.93    2.55
+=========================== ======= ======= =======
+
+The sequencer cleared the net count at the end of every measurement window and so dropped up to
+M - 1 calibration decisions each time. At M = 32 that loss is larger than the loop's own spread.
+The net count is now carried over the measurement window (RTL and register model). At M = 32 the
+held offset stays correlated over 4 to 10 windows, which a segment of 49 windows cannot estimate,
+so those figures are not trusted (1.53 uV at ss_cold is below the floor).
+
+M stays 8. M = 16 gains 1.5 to 2.5 % on the stationary figure, but its 30-seed spreads were 2.40,
+1.88 and 2.76 uV against 2.28, 1.86 and 2.50 uV at M = 8. Each of the 107 segments of a seed starts
+up afresh, and its start-up offset (about -80 uV) fades over the loop's correlation time, 1.5
+windows at M = 16 against 0.8 at M = 8. A device has one start-up per reading, so the row would
+print worse than the design does, and settling windows in every segment would add CPU time to the
+model bench.
+
+Windows of equal length gave 2.18, 2.25 and 2.44 uV at 100, 200 and 400 cycles (tt), because the
+held correction follows its running average more closely when windows are short. The
+specification fixes 200 cycles. Moving the input filter's one pole in the input path's response
+to VDD gave 2.243, 2.249, 2.255, 2.299 and 2.412 uV at 0.5, 1, 1.37 (present), 3 and 6 MHz at tt,
+and 2.62 to 2.76 uV at ff_hot. The path's share of sigma_t has no DC part and mostly cancels over a
+window, so the corner stays where it is.
+
+The comparator noise was then set from 340 to 490 uV at each corner's own pumps, as listed below.
+
+=============== ======= ======= ======= ======= ==================================
+Noise, uV rms   tt      ss_cold ff_hot  Step    model_offset (tt, ss_cold, ff_hot)
+=============== ======= ======= ======= ======= ==================================
+340             1.88    1.91    1.89    <= 1.95 218, 259, 222
+380             2.08    2.11    2.10    <= 2.35 239, 293, 242
+425             2.33    2.34    2.32    <= 2.54 264, 333, 264
+490             2.66    2.68    2.65    <= 3.12 302, 401, 300
+=============== ======= ======= ======= ======= ==================================
+
+The step figure is the 15-pair spread. The stretch row needs a comparator noise of about 360 uV or
+less. The locked resolution row and the step row hold with margin over the whole range.
+
+10.15 First fine window ending at one request per 2 net decisions
+-----------------------------------------------------------------
+
+The start-up offset of note 10.10 is set by the last cycles of the first fine window. At one
+request per decision the loop settles where the smaller away event balances the larger back event,
+about -100 uV at tt, and the 32 cycles at M = 8 that followed moved it by less than one event. The
+first window is still 128 cycles, now 64 at one request per decision and 64 at one request per 2
+net decisions (FIRST_FINE_DECIMATION), which halves that bias and moves the correction four times
+as often as M = 8. The model's start-up offset (|mean| + 3 sigma, uV, 3210 start-ups) is listed
+below for other splits of the 128 cycles.
+
+=========================== ======= ======= =======
+Cycles at M = 1, then M     tt      ss_cold ff_hot
+=========================== ======= ======= =======
+96, then 8 (before)         326     322     380
+64, then 8                  340     424     392
+32, then 2                  278     339     316
+48, then 2                  261     298     302
+64, then 2 (chosen)         257     274     300
+96, then 2                  275     269     322
+=========================== ======= ======= =======
+
+Below 64 fast cycles the first window no longer reaches from the coarse lock at ss_cold, where the
+fine event is smallest. From the block parameters of every corner and sample of the same CI run,
+with the bench's seeds, the model now prints the figures below (model, extracted comparator and
+pumps).
+
+================================== ============== ============== ==============
+Figure                             tt             ss_cold        ff_hot
+================================== ============== ============== ==============
+model.offset_3sigma_uv, nominal    257            274            299.5
+model.offset_3sigma_uv, samples    264 to 324     283 to 428     307 to 403
+model.resolution_uv, nominal       2.28           1.86           2.50
+model.resolution_uv, samples       2.19 to 2.49   1.94 to 2.32   2.29 to 2.86
+model.resolution_step_uv, all      2.48 to 4.02   1.91 to 3.83   2.68 to 4.54
+resolution_stationary_uv, nominal  2.26           2.00           2.64
+================================== ============== ============== ==============
+
+The RTL was run with the new settings at tt at commit a29fec4 (extracted comparator and pumps):
+startup settled in 186 cycles with an offset of 0 uV and a span of 16.3 uV
+(build/signoff/m11_startup_tt), agreement read 0.54 % (186 against 185 cycles,
+build/signoff/m11_agreement_tt), the logic bench and the reset test passed with no failure and no
+unknown output (build/signoff/m11_logic), and the stock flow closed with 0.322 ns of setup slack,
+0.095 ns of hold slack and no routing violation (build/signoff/m11_flow). The net count's
+neighbours and their threshold tests are formed from registers, so the decision only selects, as
+in note 10.12. The behavioural part of the model took 13.9 to 14.8 s of CPU against 15.2 to 17.7 s
+before on the same parameters.
+
+10.16 Attempts on the resolution stretch row and the start-up offset
+--------------------------------------------------------------------
+
+The stretch row (2 uV, one reading, nominal sample) stays unmet at tt (2.28 uV) and ff_hot
+(2.50 uV) and is met at ss_cold (1.86 uV, 2.00 uV stationary). Three attempts are recorded.
+
+1. Decimation from 4 to 32 with the net count cleared at each measurement window: best at M = 8,
+   2.28, 2.00 and 2.68 uV stationary (note 10.14).
+2. The net count carried over the measurement window, M from 4 to 32: 2.19 to 2.25, 1.95 to 2.00
+   and 2.56 to 2.64 uV, within 3 % of the floor of note 10.13.
+3. The input filter corner from 0.5 to 6 MHz: 2.243 uV at 0.5 MHz against 2.255 uV at 1.37 MHz.
+
+What stays is the floor of alternating windows of equal length. It falls below 2 uV only with the
+comparator noise below about 360 uV, and the comparator's present target of 425 uV at every corner
+gives 2.32 to 2.34 uV.
+
+The row model_offset stays unmet at seven of the nine mismatch samples and is met at the nominal
+samples. Its fourth attempt is the first window of note 10.15: 257, 274 and 299.5 uV nominal and
+264 to 428 uV over the samples, against 326, 323 and 379 uV and 332 to 506 uV before. At the
+samples the held correction is larger, and with it the difference between the away and the back
+fine events, so the means reach -206 uV (ss_cold sample 1). A 160-cycle first window, 64 of them
+at one request per decision, brought the worst sample to 351 uV but adds 32 cycles to settling, and
+the model already settles in 238 cycles on average at that sample.
+
+10.17 Thesis setting against Table I
+------------------------------------
+
+Table I of the thesis (A Behavioral Model of a Built-in Current Sensor for IDDQ Testing, Section
+7.7) gives its gain in counts per uV per 1M measurement cycles (Section 7.1), read from a line
+through the count against the input voltage (its Fig. 16), not as the slope at zero. At 500 uV of
+noise the Gaussian CDF bends within the swept inputs, so the line is flatter than the slope at
+zero. At seven times the noise the whole sweep lies in the linear part and the two agree. Table
+I's gain therefore falls by 5.05 times for 7 times the noise. The thesis does not state the sweep.
+A line through 21 inputs from -1 to +1 mV reproduces its noise series within 1.6 %, and fitting the
+range to the ratios of that series alone gave +/-1.02 mV. The model now fits that line at every
+input with the same draws (calibration never sees the input) and prints the slope at zero beside
+it. The first comparison (note 10.4) divided by all cycles, half of them calibration, and took the
+slope at zero.
+
+The model's figures beside Table I's are listed below (``make sweeps``, doc/thesis_table_i.csv,
+1M cycles, seed 1). Gain is in counts per uV per 1M measured cycles, offset in counts over the run
+and the calibration sigma in uV.
+
+================== ====== ====== ======== ========== ========== ======= =======
+Case               Gain   Table  Error    Offset     Table      Sigma   Table
+================== ====== ====== ======== ========== ========== ======= =======
+Basic model        1071   1050   +2.0 %   -141906    -141094    137     109
+84 uV pump         1100   1076   +2.2 %   -404       352        161     128
+47 uV pump         1112   1088   +2.2 %   -52        866        115     80.1
+1 uV pump          1047   1060   -1.3 %   35632      -92        16.3    3.19
+Offset 12 mV       1070   1050   +1.9 %   -142388    -141110    137     108
+Offset 0           1070   1018   +5.1 %   -144914    -138890    137     109
+100MC-100CC        1071   1050   +2.0 %   -141752    -138214    130     94.5
+500MC-500CC        1071   1052   +1.8 %   -145058    -140604    142     110
+100MC-200CC        1070   1400   -23.6 %  -94824     -91320     137     98.3
+200MC-100CC        1070   1431   -25.2 %  -189510    -186003    131     118
+Noise 1.5 x        837    826    +1.3 %   -143782    -142010    162     110
+Noise 2 x          671    664    +1.0 %   -143502    -139786    183     123
+Noise 3 x          472    468    +0.8 %   -142526    -140854    212     144
+Noise 4 x          362    360    +0.5 %   -142240    -140708    234     183
+Noise 5 x          292    290    +0.9 %   -142410    -140450    250     194
+Noise 6 x          245    242    +1.4 %   -142572    -140800    263     220
+Noise 7 x          211    208    +1.6 %   -142406    -141432    273     236
+Best combination   1126   1208   -6.8 %   2918       2569       3.98    3.64
+================== ====== ====== ======== ========== ========== ======= =======
+
+Every gain but two is within 6.8 % of Table I's, and every output offset of unequal steps within
+4.3 %. The cases that differ are explained below.
+
+- 100MC-200CC and 200MC-100CC: Table I gives 1400 and 1431, a third above every other case at the
+  same noise, although one measures a third of the cycles and the other two thirds. Their output
+  offsets scale with the measured share as the model's do. 200MC-100CC's figure is what the gain
+  over all cycles would be if it were scaled as though half of them measured (1070 x 2/3 x 2 =
+  1427), but no reading gives 100MC-200CC's 1400, so neither is reproduced.
+- Equal steps (84 and 47 uV pumps): the loop balances, and the offset is a count of a few hundred
+  either way. The model's -404 and -52 against 352 and 866 differ by at most 1.3 times the count's
+  own spread over 500k cycles (707).
+- 1 uV pump: a 1 uV step cannot null 37 mV within the 1000 initial cycles of Section 7.2, so the
+  first 36000 cycles measure a saturated comparator. With 40000 initial cycles the model gives 914
+  counts and 5.6 uV.
+- Calibration sigma: the model is 9 to 49 % above Table I in every case but the 1 uV pump. The
+  table's figure is the spread of one zoomed calibration window of a separate 2000-cycle run
+  (Section 7.1), and the model's is the rms over every window of the run. One window of a loop that
+  forgets in about 10 cycles scatters by about 20 %. The integrator that smooths the calibration
+  voltage (Section 6.5) is not described closely enough to copy. This column is not reproduced.
+
+tests/test_thesis.py holds the gain at 1, 2, 4 and 7 times the noise within 15 % of Table I.
