@@ -1236,6 +1236,38 @@ ff_hot   0.319 6.28        1.769 V     1         +535 uV    489 uV    63.6 uW
 ``signoff run`` on the comparator configuration passes DRC, LVS, the noise row and both planted
 faults on this drawing.
 
+8.10 Preamplifier at 20 uA
+--------------------------
+
+The extracted comparator read 488 uV of input-referred noise at ff_hot against the project's own
+bound of 425 uV, and the model's sweeps (note 10.14) put the 2 uV stretch resolution near 360 uV.
+The preamplifier tail was doubled to 20 uA, the input pair widened from W=16 to W=32 (L=0.5, still
+in weak inversion), the diode and cross-coupled loads doubled with it so the preamplifier's common
+mode and gain stay where they were, and the calibration pair widened from W=1 to W=3 on a 10 uA foot
+(7.5 uA before) so A_cal stays above 0.2. The drawing follows the new widths. Extracted (run folders
+build/signoff/c11_* of the worktree at commit a984708), the figures were as follows.
+
+============================== ======= ======= ======= ==========
+Figure                         tt      ss_cold ff_hot  Before, tt
+============================== ======= ======= ======= ==========
+noise.vn_in_uv, nominal        316.3   285.2   375.6   412.8
+noise.vn_in_uv, 3 samples      315-321 281-291 377-384
+comp.decision_ns               5.06    4.73    5.88    5.39
+comp.a_cal                     0.244   0.247   0.253   0.309
+comp bench power, uW           77.2    64.7    88.0
+preoffset.pre_offset_mv        21.06   20.57   21.88   21.84
+timing.pulse_margin_ns         1.89    2.71    1.48    1.89
+whole.power_uw                 104.8                   80.9
+startup.input_shift_uv         203.5                   101.1
+============================== ======= ======= ======= ==========
+
+The decision time moved little, because the latch and its load were not changed, and the row
+comp_decision stays pending. The sampled-input shift doubled. The wider input pair carries twice
+the gate charge that the latch kick of a one-sided decision moves, so the kick reaches the sampled
+inputs twice as strongly (note 8.8). Calibration nulls the clamped part, and the model carries
+both shifts. The power at tt is 104.8 uW against 110 uW, so no further current can be spent on the
+comparator without taking it from another block.
+
 9. Crossings
 ============
 
