@@ -238,12 +238,56 @@ The whole bench was also run at tt with 10 mV rms on VDD (``make supply-run``, d
 at commit 7044804, before the preset buffer and the pump of this release. Its split at +/-1 mV was
 248, and the model predicted 250.6 for the same case.
 
+The fine gear's settings were chosen from the model's own sweeps (``make sweeps``, from the
+parameters that the model bench printed at each corner in the clean-clone CI run at ba76b00,
+held in tests/cases). The decimation stays at M = 8 and the net count of the fine loop is now
+carried over each measurement window, where it was cleared before and lost up to M - 1 calibration
+decisions a window. The stationary resolution at M = 8 then lies within 3 % of the floor that
+alternating windows of equal length set (2.16, 1.93 and 2.55 uV at tt, ss_cold and ff_hot with
+that run's noise), and M = 16 gained less than 2.5 % while its start-ups faded more slowly. The
+first fine window keeps 128 cycles, now 64 at one request per decision and 64 at one request per 2
+net decisions, which brought the model's start-up offset from 326, 322 and 380 uV to 257, 274 and
+300 uV on the same parameters. The specification fixes 200-cycle windows, and the sweep of the
+input filter's corner from 0.5 to 6 MHz moved the resolution by less than 7 %, so the corner stays
+at 1.37 MHz. The sweeps are in doc/sweep_model_decimation, _first_window, _window, _filter and
+_noise (CSV and PNG), and design notes 10.13 to 10.16 give the tables.
+
+.. image:: sweep_model_noise.png
+
 The model's command line (``python -m maziq.model``) runs the thesis's own setting (A Behavioral
-Model of a Built-in Current Sensor for IDDQ Testing, Section 7.7, Table I). Its sweeps of pump
-step, window length and noise are recorded in doc/sweep_pump.csv, doc/sweep_window.csv and
-doc/sweep_noise.csv with a PNG each (``make sweeps``). The gain falls as 1 / sigma with the noise
-while the calibration's spread grows, and unequal up and down steps give the large output offset
-of the thesis's base case. The comparison with Table I is in design note 10.4.
+Model of a Built-in Current Sensor for IDDQ Testing, Sections 7.1 and 7.7). Table I reads its gain
+from a line through the count against the input, which the Gaussian CDF bends at the base case's
+500 uV of noise, so the gain falls by only 5.05 times for 7 times the noise. The model fits the same
+line through 21 inputs from -1 to +1 mV. Its figures beside Table I's are listed below (``make
+sweeps``, doc/thesis_table_i.csv, 1M cycles, seed 1, model). Gain is in counts per uV per 1M
+measured cycles and the calibration sigma in uV.
+
+================== ====== ====== ======== ========== ========== ======= =======
+Case               Gain   Table  Error    Offset     Table      Sigma   Table
+================== ====== ====== ======== ========== ========== ======= =======
+Basic model        1071   1050   +2.0 %   -141906    -141094    137     109
+84 uV pump         1100   1076   +2.2 %   -404       352        161     128
+47 uV pump         1112   1088   +2.2 %   -52        866        115     80.1
+1 uV pump          1047   1060   -1.3 %   35632      -92        16.3    3.19
+Offset 12 mV       1070   1050   +1.9 %   -142388    -141110    137     108
+Offset 0           1070   1018   +5.1 %   -144914    -138890    137     109
+100MC-100CC        1071   1050   +2.0 %   -141752    -138214    130     94.5
+500MC-500CC        1071   1052   +1.8 %   -145058    -140604    142     110
+100MC-200CC        1070   1400   -23.6 %  -94824     -91320     137     98.3
+200MC-100CC        1070   1431   -25.2 %  -189510    -186003    131     118
+Noise 1.5 x        837    826    +1.3 %   -143782    -142010    162     110
+Noise 2 x          671    664    +1.0 %   -143502    -139786    183     123
+Noise 3 x          472    468    +0.8 %   -142526    -140854    212     144
+Noise 4 x          362    360    +0.5 %   -142240    -140708    234     183
+Noise 5 x          292    290    +0.9 %   -142410    -140450    250     194
+Noise 6 x          245    242    +1.4 %   -142572    -140800    263     220
+Noise 7 x          211    208    +1.6 %   -142406    -141432    273     236
+Best combination   1126   1208   -6.8 %   2918       2569       3.98    3.64
+================== ====== ====== ======== ========== ========== ======= =======
+
+Every gain but two lies within 6.8 % of Table I's, and every output offset of unequal steps within
+4.3 %. The two cases with unequal windows, the equal-step offsets, the 1 uV pump and the
+calibration sigma differ for the reasons that design note 10.17 gives case by case.
 
 .. image:: sweep_noise.png
 
@@ -274,7 +318,7 @@ flow/routed_image.py (li1 and met1 to met5).
 8. Layout
 =========
 
-The comparator (26.0 x 43.4 um) and the pump (35.6 x 74.0 um) are drawn by layout/maziq_layout.py,
+The comparator (26.0 x 49.4 um) and the pump (35.6 x 74.0 um) are drawn by layout/maziq_layout.py,
 with a common-centroid input pair whose inputs run as a pair under a grounded plate. The pictures below show the drawn layouts, not extractions.
 
 .. image:: layout_comp.png
