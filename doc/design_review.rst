@@ -418,3 +418,77 @@ came from that reading, and the cases N1 to N6 were found while mending them.
      - major
      - First fine window of 128 cycles, 96 at one request per decision (design note 10.9).
      - row offset at every corner and its four samples; row settle.
+
+6. Review of the margin over mismatch
+=====================================
+
+The comparator, the model's sweeps and the sequencer's settings were changed for margin, and the
+start-up, noise and model benches were run at thirty mismatch samples a corner
+(montecarlo/maziq.toml, datasheet section 7). The cases M1 to M8 came from those runs and from
+the sweeps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - The extracted comparator's noise was 488 uV at ff_hot, within the locked 500 uV by 2 %,
+       and the 2 uV stretch resolution needs about 360 uV.
+     - major
+     - Preamplifier tail at 20 uA with the input pair, loads and calibration pair widened
+       (design note 8.10): 316, 285 and 376 uV.
+     - row noise_margin (425 uV) at every corner and three samples; noise over thirty samples.
+   * - M2
+     - The sequencer cleared the fine loop's net count at the end of every measurement window and
+       dropped up to M - 1 calibration decisions each time.
+     - major
+     - The net count is carried over the measurement window in the RTL and the register model
+       (design note 10.14).
+     - logic bench (cocotb against the register model), model rows.
+   * - M3
+     - The model's 3 sigma resolution from 30 seeds scatters by about 13 % from run to run, and
+       the stretch row's pass at ss_cold was a favourable draw of seeds.
+     - major
+     - The model bench also prints the resolution from the autocovariance of the held offsets
+       over every segment (resolution_stationary_uv, design note 10.13).
+     - model bench at every corner and sample.
+   * - M4
+     - The first comparison with the thesis took the gain as the slope at zero over all cycles,
+       while Table I reads a line through the count against the input, so the gain column was
+       not reproduced.
+     - minor
+     - The thesis setting fits the same line through 21 inputs (design note 10.17); gains within
+       6.8 % but for the two cases of unequal windows.
+     - tests/test_thesis.py (gain at 1, 2, 4 and 7 times the noise within 15 %).
+   * - M5
+     - The start-up offset with noise was 323 to 506 uV, set by the last cycles of the first fine
+       window at one request per decision.
+     - major
+     - The first fine window ends with 64 cycles at one request per 2 net decisions (design note
+       10.15), and the lower comparator noise of M1.
+     - row model_offset at every corner and its three samples; thirty samples outside CI.
+   * - M6
+     - The wider input pair of M1 doubled the sampled-input shift to 204 uV at tt, and over the
+       thirty samples it reaches 342 uV.
+     - major
+     - None yet. Calibration nulls the clamped part and the model carries both shifts.
+     - row input_shift, in signoff/pending.
+   * - M7
+     - The locked settling row is judged at the nominal sample, and the thirty samples show
+       start-ups of more than 256 cycles (272 at tt sample 25, 301 at ss_cold sample 13).
+     - major
+     - None yet. The slowest samples are those with the largest sampled-input shift.
+     - settle over thirty samples (datasheet section 7); no row of CI judges the samples.
+   * - M8
+     - With the narrower calibration pair's gain, A_cal at the held correction is 0.199 at
+       ss_cold in the pump bench, just under the 0.2 of the calibration budget, while the
+       comparator bench reads 0.247 at balance.
+     - minor
+     - None yet. The calibration range is still over +/-40 mV, because the reservoirs span 1.05 V
+       there.
+     - pump bench a_cal at every corner; row comp_a_cal at balance.
