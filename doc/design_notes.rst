@@ -1565,7 +1565,7 @@ spread of each window's own estimate, and a slow one approaches the floor.
 The 30-seed spread that the resolution rows print scatters by about 13 % from run to run. The
 model bench now also prints the same resolution from the autocovariance of the held offsets over
 all 3210 segments, with the count's binomial spread added (resolution_stationary_uv). At tt,
-ss_cold and ff_hot the CI parameters give 2.28, 2.00 and 2.68 uV that way against the printed
+ss_cold and ff_hot the CI parameters and settings give 2.30, 2.00 and 2.69 uV that way against the printed
 2.33, 1.70 and 2.68 uV, so the stretch row's pass at ss_cold was a favourable draw of seeds.
 
 10.14 Fine-gear settings from the model sweeps
