@@ -6,7 +6,7 @@ PYTHON  ?= build/venv/bin/python
 IVERILOG = iverilog -g2012
 VVP      = build/vvp
 
-.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots supply-run clean
+.PHONY: all sim layout test test-python test-rtl whole signoff sweeps plots supply-run noise-transient clean
 
 all: sim
 
@@ -83,6 +83,10 @@ sweeps: build/venv/bin/python
 # Whole circuit at tt with 10 mV rms on VDD, beside the model's prediction
 supply-run: sim layout build/venv/bin/python
 	signoff sim signoff/maziq.toml supply --corner tt --samples 0 --out build/signoff/supply_run
+
+# Comparator noise at tt read from decision probabilities, beside the .noise estimate
+noise-transient: layout build/venv/bin/python
+	signoff sim signoff/maziq.toml noise_transient --corner tt --samples 0 -j 1 --out build/signoff/noise_transient
 
 # Datasheet curves from the spec folder of a sign-off run of signoff/maziq.toml
 RUNS  ?= build/signoff/maziq/spec
