@@ -144,6 +144,114 @@ which is the diodes' less the cross-coupled pair's. The drawn wiring adds 12 to 
 node, so the cross-coupled pair was lowered from 0.8 to 0.6 of the diodes to restore the recovery
 (8.5). The lower preamplifier gain costs noise (3.3).
 
+3.5 Preamplifier current for the noise margin
+----------------------------------------------
+
+The project's own row noise_margin holds the noise bench within 425 uV at every corner and at three
+mismatch samples. The drawing of 8.9 gave 413, 359 and 488 uV (extracted). At tt the .noise summary
+of that drawing put 41 % of the output noise in the input pair, 23 % in the latch input pair,
+16 % in the calibration pair, 15 % in the preamplifier loads and 5 % in the latch loads, so the
+preamplifier current was doubled and its devices widened with it. The sizes are listed below.
+
+============== ============= ============= ==========================================================
+Device         Before        After         Reason
+============== ============= ============= ==========================================================
+XMT1, XMT2     W = 2, L = 2  W = 4, L = 2  tail of 20 uA, two double copies of the bias diode
+XMK            W = 4         W = 8         cascode Vgs held at twice the current
+XMI1, XMI2     W = 16        W = 32        gm/I held near weak inversion at twice the current
+XMD1, XMD2     W = 2         W = 4         common mode held at twice the current
+XMX1, XMX2     W = 1.2       W = 2.4       ratio of 0.6 held, so the recovery of 3.4 is not slower
+XMC1, XMC2     W = 1, L = 1  W = 3, L = 1  A_cal = gm_cal / gm_in held near 0.25
+XMS2           W = 1         W = 2         foot of 10 uA
+============== ============= ============= ==========================================================
+
+A_cal follows the ratio of the calibration pair's gm to the input pair's, so a wider input pair
+alone took it to 0.17 at tt (trial on the extracted netlist of 8.9 with the sizes edited, outside
+sign-off), and the calibration pair was widened and its foot raised by a third. Widening the
+pair moves it towards weak inversion and costs less current than a larger foot.
+
+The figures of the drawn comparator are listed below (extracted, commit 4d86011; noise from
+``signoff sim`` of the noise bench on the comparator configuration in ``build/signoff/c11_noise_C``
+and, with ``--samples 3``, ``c11_noise3_C``; the rest from the comparator bench in the main
+configuration, ``c11_comp_C``, where C is the corner). The current is the bench's mean supply
+current of the comparator over four cycles.
+
+======== ========= ============== ===== =========== ======= =======
+Corner   Noise     Three samples  A_cal decision_ns Power   Current
+======== ========= ============== ===== =========== ======= =======
+tt       316.3 uV  314.7-321.2 uV 0.244 5.06        77.2 uW 42.9 uA
+ss_cold  285.2 uV  280.6-290.8 uV 0.247 4.73        64.7 uW 39.9 uA
+ff_hot   375.6 uV  377.5-384.1 uV 0.253 5.88        88.0 uW 44.4 uA
+======== ========= ============== ===== =========== ======= =======
+
+The whole bench at tt took 104.8 uW against 80.9 uW before (``c11_whole_tt``), within the 110 uW
+row, with a count split of 256 and settling in 140 cycles. The comparator uses about 77 uW of it
+against the 40 uW of its budget. The other rows that depend on the comparator were run once at tt
+(``c11_B_tt`` for bench B), and the pre-offset and the pulse margin at every corner. They are listed
+below beside the figures of the CI run at ba76b00 (the pump's A_cal from the same bench run on
+commit 7a0b6cd). The corners are tt, ss_cold and ff_hot where three figures are given.
+
+=============================== =================== ===================
+Figure                          Before              After
+=============================== =================== ===================
+preoffset.pre_offset_mv         21.84, 20.96, 22.91 21.06, 20.57, 21.88
+timing.pulse_margin_ns          1.89, 2.71, 1.48    1.89, 2.71, 1.48
+pump.coarse_input_d0_uv, tt     475                 345
+pump.coarse_input_held_uv, tt   455                 327
+pump.fine_input_d0_uv, tt       24.8                18.1
+pump.fine_input_held_uv, tt     29.5                22.3
+pump a_cal, tt                  0.319               0.232
+modeshift.mode_shift_uv, tt     1.82                1.96
+startup.settle_cycles, tt       186                 192
+startup.offset_uv, tt           0                   37.6
+startup.offset_span_uv, tt      15.6                12.6
+startup.input_shift_uv, tt      101.1               203.5
+=============================== =================== ===================
+
+The systematic shift of the sampled inputs doubled (startup and modeshift benches, clamped mean
+-204 uV against -93 uV at tt). It is the latch kick of 5.8, which now reaches the inputs through
+the gate and drain capacitance of an input pair twice as wide. Its row was already unmet and
+stays in ``signoff/pending``, and the model carries the shift.
+
+The drawn comparator is 26.0 x 49.4 um (1285 um2), 6 um taller, because the input pair band now
+holds fingers of W = 8. The core cell keeps 98.5 x 74.0 um, whose height the pump sets.
+
+3.6 Decision time, second series
+--------------------------------
+
+The 4 ns row stays unmet after three more attempts, each a trial on the extracted netlist of 8.9
+with devices edited or added (outside sign-off, comparator and noise benches with the sign-off
+start-up file). They are listed below with the decision time, the noise and the comparator
+bench's power at tt (whose budget, with the whole bench at 80.9 uW, leaves about 29 uW).
+
+======= ================================================== =========== =========== ============ ========
+Attempt Change                                             tt          ff_hot      Noise tt,    Power tt
+                                                                                   ff_hot
+======= ================================================== =========== =========== ============ ========
+1       Latch tail constant at 22.5 uA, clock switch       3.52 ns     4.16 ns     414, 491 uV  74.4 uW
+        removed
+2       Latch tail constant at 17.5 uA, cross-coupled      3.47 ns     3.75 ns     419, 522 uV  68.3 uW
+        nfet pair (W = 0.5, L = 0.15) beside the latch
+        input pair
+3       Preamplifier of 3.5, latch tail constant at        4.39 ns     4.31 ns     335, 409 uV  76.6 uW
+        22.5 uA, equalizer twice as wide, foot of 5 uA
+======= ================================================== =========== =========== ============ ========
+
+Attempt 1 removes the fall of the common mode after the rising edge (8.7), which took about 1.7 ns,
+but costs 21 uW. At ss_cold a constant tail of 12.5 uA left the latch regenerating against the
+equalizer in the low phase, so dec never changed, and an equalizer four times as wide was needed.
+Attempt 2 adds gm to the regeneration and lets the falling output slew on the whole tail, which
+widens the noise bandwidth 1/(4 tau), so the noise rose at ff_hot. In attempt 3 the wider input
+pair slowed the recovery of an and ap, the rising decision at tt took 1.1 ns longer than the
+falling one, no decision was made at ss_cold, and A_cal fell to 0.19 there. The preamplifier of
+3.5 with the cross-coupled pair of attempt 2 gave 5.60 ns and 408 uV at ff_hot.
+
+The speed that the row needs comes from a constant latch tail of 17.5 to 22.5 uA, and the noise
+margin from a preamplifier of 20 uA. Together they take the whole bench beyond 110 uW, so the
+comparator keeps its switched latch tail, and the decision takes 5.06, 4.73 and 5.88 ns (3.5).
+Meeting both rows needs another latch structure, for example a latch whose regeneration current
+is drawn only after the preamplifier has settled, and it is left for a new design.
+
 4. Bias
 =======
 
@@ -883,8 +991,8 @@ unchanged.
 8. Comparator layout
 ====================
 
-The comparator is drawn by the layout script with ``make layout`` and measures 26.0 x 43.4 um
-(1129 um2). Six bands of devices are stacked, each between a channel of met2 gate tracks below
+The comparator is drawn by the layout script with ``make layout`` and measures 26.0 x 49.4 um
+(1285 um2). Six bands of devices are stacked, each between a channel of met2 gate tracks below
 and a channel of met2 source and drain tracks above. A net that spans channels is joined by a met3
 spine. From the bottom up the bands hold the bias copies and clock switches, the input pair with
 its tail, the calibration pair, the preamplifier loads, the latch, and the output logic with the
@@ -906,13 +1014,13 @@ for the same reason (8.7).
 ============= ================== ==========================================================
 Devices       Fingers per side   Arrangement
 ============= ================== ==========================================================
-XMI1, XMI2    4 of W = 4         AABB BBAA on one strip, sources shared, a dummy at each end
+XMI1, XMI2    4 of W = 8         AABB BBAA on one strip, sources shared, a dummy at each end
                                  and one in the middle
-XMC1, XMC2    2 of W = 0.5       AB and BA strips side by side, no dummies
+XMC1, XMC2    2 of W = 1.5       AB and BA strips side by side, no dummies
 XML3, XML4    2 of W = 0.5       ABBA on one strip, no dummies
 XML1, XML2    2 of W = 0.5       ABBA on one strip with XMEQ at its end, no dummies
-XMD1, XMD2    2 of W = 1         AB and BA strips side by side, no dummies
-XMX1, XMX2    2 of W = 0.6       AB and BA strips side by side, no dummies
+XMD1, XMD2    2 of W = 2         AB and BA strips side by side, no dummies
+XMX1, XMX2    2 of W = 1.2       AB and BA strips side by side, no dummies
 ============= ================== ==========================================================
 
 The ports are labelled on metal in the top cell as listed below. The nets that benches probe
