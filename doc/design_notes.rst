@@ -252,6 +252,39 @@ comparator keeps its switched latch tail, and the decision takes 5.06, 4.73 and 
 Meeting both rows needs another latch structure, for example a latch whose regeneration current
 is drawn only after the preamplifier has settled, and it is left for a new design.
 
+3.7 Transient cross-check of the noise estimate
+------------------------------------------------
+
+``make noise-transient`` runs the noise_transient bench of the main configuration once, outside CI,
+on the extracted comparator at tt. It first runs the noise bench with the .noise device summary and,
+for each of ten net pairs (input pair, loads, calibration pair, latch input pair and latch loads,
+both sides), an AC transfer from a current between the two nets to the latch outputs. Each pair's
+white current density is its devices' integrated output noise divided by the integral of its
+squared transfer, weighted by the sinc^4 spectrum of linear interpolation on a 100 ps grid. The
+pairs hold 99.99 % of the estimate. Seven comparators share one bias at static inputs from -2 to +2
+times the estimate about the noiseless trip point, and each carries seeded file sources (numpy,
+fixed seed) from 3.5 ns before to 2.5 ns after every rise. The calibration pair's sources stop at
+the rise, because its foot is off while evaluating. A PWL source with a corner at every grid point
+makes each value a breakpoint. Two ngspice processes carry 1000 cycles each, and dec is read 11 ns
+after each rise.
+
+The run in ``build/signoff/noise_transient`` (commit 09a9bec, extracted) made 2000 decisions at each
+level and used 80 CPU minutes on a loaded machine. A maximum-likelihood fit of a Gaussian CDF gave
+a sigma of 438.1 +/- 6.5 uV against the estimate of 316.3 uV, 1.39 times as large, and a mean 40 uV
+below the noiseless trip point. The estimate without the calibration pair is 295.1 uV, so the
+calibration pair does not explain the difference. A fit with a lean towards the last decision gave
+433.3 uV and a lean of -7 uV, so decision memory does not explain it either.
+
+The cause is not yet separated. The estimate takes the latch at its balanced evaluation point,
+where regeneration starts at once. In the transient the latch is released from a precharge level
+about 0.2 V above that point, and for about 1.7 ns (8.7) the common mode falls while the
+cross-coupled loads have little gain, so the latch input pair integrates its own noise and the
+preamplifier's with less gain ahead of it than the balanced point assumes. The latch-side pairs
+hold 37 % of the estimate, and the input-referred noise grows as the gain that they are divided by
+falls. A run with the latch-side sources alone, and one with the preamplifier's alone, would
+separate the two parts. Until then the noise rows judge the .noise estimate, and the margin of
+noise_margin (384 uV worst against 425 uV) does not cover a factor of 1.39.
+
 4. Bias
 =======
 
