@@ -275,15 +275,31 @@ below the noiseless trip point. The estimate without the calibration pair is 295
 calibration pair does not explain the difference. A fit with a lean towards the last decision gave
 433.3 uV and a lean of -7 uV, so decision memory does not explain it either.
 
-The cause is not yet separated. The estimate takes the latch at its balanced evaluation point,
-where regeneration starts at once. In the transient the latch is released from a precharge level
-about 0.2 V above that point, and for about 1.7 ns (8.7) the common mode falls while the
-cross-coupled loads have little gain, so the latch input pair integrates its own noise and the
-preamplifier's with less gain ahead of it than the balanced point assumes. The latch-side pairs
-hold 37 % of the estimate, and the input-referred noise grows as the gain that they are divided by
-falls. A run with the latch-side sources alone, and one with the preamplifier's alone, would
-separate the two parts. Until then the noise rows judge the .noise estimate, and the margin of
-noise_margin (384 uV worst against 425 uV) does not cover a factor of 1.39.
+Two shorter runs at the same commit, with 60 decisions at each input, each carried one group of
+sources alone. They are listed below against that group's part of the estimate.
+
+============================================ =========== ================ =====
+Sources                                      Estimate    Transient sigma  Ratio
+============================================ =========== ================ =====
+Input pair, loads and calibration pair       251.5 uV    224.9 +/- 19.1   0.89
+Latch input pair and latch loads             191.9 uV    380.7 +/- 30.7   1.98
+All                                          316.3 uV    438.1 +/- 6.5    1.39
+============================================ =========== ================ =====
+
+The excess comes from the latch's own devices (run folders build/signoff/noise_transient_latch and
+noise_transient_preamp). The estimate assumes regeneration from balance at once, but the latch is
+released from its precharge level. At tt the common mode of outp and outn stays near 1.4 V for
+about 1 ns after the rising edge and reaches 1.2 V after about 1.5 ns (noiseless run at the trip
+point, outside sign-off). In that time the cross-coupled loads have little gain and ltail jumps
+with the clock, so the latch devices' noise is integrated onto outp and outn while the
+preamplifier's signal reaches them with little gain. The sources keep the density of the balanced
+point in that phase, where the latch devices carry less current, so the latch figure is an upper
+bound. The preamplifier's part reads below its estimate, because the estimate carries the
+calibration current in the loads and the latch averages an and ap over its integration. Flicker
+noise is 9 % of the estimate's power, and the grid's roll-off is sized into the sources, so
+neither explains the difference. The noise rows judge the .noise estimate, and the margin of
+noise_margin (384 uV worst against 425 uV) does not cover a factor of 1.39. A lower latch
+precharge level, or a latch released from balance, is the next design point.
 
 4. Bias
 =======
@@ -1377,16 +1393,12 @@ ff_hot   0.319 6.28        1.769 V     1         +535 uV    489 uV    63.6 uW
 ``signoff run`` on the comparator configuration passes DRC, LVS, the noise row and both planted
 faults on this drawing.
 
-8.10 Preamplifier at 20 uA
---------------------------
+8.10 Drawn comparator with the 20 uA preamplifier
+-------------------------------------------------
 
-The extracted comparator read 488 uV of input-referred noise at ff_hot against the project's own
-bound of 425 uV, and the model's sweeps (note 10.14) put the 2 uV stretch resolution near 360 uV.
-The preamplifier tail was doubled to 20 uA, the input pair widened from W=16 to W=32 (L=0.5, still
-in weak inversion), the diode and cross-coupled loads doubled with it so the preamplifier's common
-mode and gain stay where they were, and the calibration pair widened from W=1 to W=3 on a 10 uA foot
-(7.5 uA before) so A_cal stays above 0.2. The drawing follows the new widths. Extracted (run folders
-build/signoff/c11_* of the worktree at commit a984708), the figures were as follows.
+The preamplifier of note 3.5 is drawn with the input pair in fingers of 8 um and the cell is 6 um
+taller (26.0 x 49.4 um). Extracted (run folders build/signoff/c11_* of the comparator's working
+tree at commit a984708), the figures were as follows.
 
 ============================== ======= ======= ======= ==========
 Figure                         tt      ss_cold ff_hot  Before, tt
@@ -1884,6 +1896,13 @@ samples the held correction is larger, and with it the difference between the aw
 fine events, so the means reach -206 uV (ss_cold sample 1). A 160-cycle first window, 64 of them
 at one request per decision, brought the worst sample to 351 uV but adds 32 cycles to settling, and
 the model already settles in 238 cycles on average at that sample.
+
+With the comparator's preamplifier at 20 uA (note 3.5) the model bench read the start-up offset
+with noise at 219, 271 and 253 uV at the nominal samples and 194 to 280 uV over the nine mismatch
+samples (run folders build/signoff/own_model and own_model3, model, extracted comparator and
+pumps), so the row model_offset is met and has left signoff/pending. The resolution there was
+1.75, 1.53 and 2.23 uV at the nominal samples, so the stretch row is met at tt and ss_cold and
+missed at ff_hot (2.04 uV stationary).
 
 10.17 Thesis setting against Table I
 ------------------------------------
