@@ -16,8 +16,9 @@ serially.
 
 Start-up calibration runs in two gears. The coarse gear pumps once per decision until the
 decisions reverse 4 times in 16 cycles. The fine gear then runs a first window of 128 cycles, the
-first 96 at one request per decision and the rest at one request per 8 net decisions, raises DONE
-and starts the first measurement window.
+first 64 at one request per decision and the rest at one request per 2 net decisions, raises DONE
+and starts the first measurement window. In the calibration windows that follow it requests once
+per 8 net decisions, and its net count is carried over each measurement window.
 
 The macro contains the blocks below. The comparator and the pump are drawn by a klayout.db script
 and are judged on their extracted netlists. The other analog blocks are schematics.
@@ -99,10 +100,11 @@ Mode         Cycles        Action
 PRESET       32            Reservoirs preset to vpre by its buffer, bias started
 COARSE       up to 1024    One pump request per decision, lock on 4 reversals in 16 cycles;
                            without lock the preset is repeated
-FIRST_FINE   128           Fine gear, first 96 cycles at one request per decision, then one
-                           per 8 net decisions
+FIRST_FINE   128           Fine gear, first 64 cycles at one request per decision, then one
+                           per 2 net decisions
 MEASURE      200           Decisions summed into the window register, clamp open
-CALIBRATE    200           Fine gear at one request per 8 net decisions, clamp closed
+CALIBRATE    200           Fine gear at one request per 8 net decisions, net count carried
+                           over the measurement window, clamp closed
 ============ ============= ================================================================
 
 A window's sum joins the count on the falling edge after its 200th decision, the first edge of

@@ -136,13 +136,17 @@ The make targets are listed below.
 | `make layout` | Draws maziq_comp, maziq_pump and the core cell into build/layout      |
 | `make whole`  | Builds what it simulates, runs the whole-circuit bench at tt and prints its counts |
 | `make test`   | Runs the Python and RTL tests, then `signoff run` on every configuration in `signoff/` |
-| `make sweeps` | Sweeps pump step, windows and noise in the model's thesis setting into doc/sweep_*.csv and .png |
+| `make sweeps` | Sweeps pump step, windows and noise in the model's thesis setting, and decimation, first window, windows, filter corner and noise of MAZIQ's model from tests/cases, into doc/sweep_*.csv and .png, and the thesis's Table I beside the model into doc/thesis_table_i.csv |
 | `make plots`  | Draws the datasheet curves from a sign-off run's folder (RUNS=build/signoff/maziq/spec) |
+| `make supply-run` | Runs the whole circuit at tt with 10 mV rms on VDD, beside the model's prediction |
+| `make noise-transient` | Reads the extracted comparator's noise at tt from 14 000 decisions with seeded device noise (about 80 CPU minutes) |
+| `make montecarlo` | Runs `montecarlo/maziq.toml` (30 mismatch samples a corner of the start-up, noise and model benches) on 8 cores, then writes doc/montecarlo.csv and two histograms |
 | `python -m maziq.model --pump-up 84e-6 ...` | Runs the model in the thesis's setting from given parameters (`--help` lists them) |
 
 `.ci/run` calls `make test`, prints each bench's time and the CPU time of everything that it
 started, and fails unless every configuration ends SIGNOFF PASS or OPEN. The crossings of
-architecture section 8 are run once outside CI with `signoff run crossings/maziq.toml`.
+architecture section 8 are run once outside CI with `signoff run crossings/maziq.toml`, and the
+thirty mismatch samples with `make montecarlo`.
 
 ## 5. Configurations
 
@@ -154,10 +158,17 @@ The configurations in `signoff/` are listed below.
 | signoff/maziq_comp.toml| analog | The drawn comparator: DRC, LVS, noise on its extraction, two planted faults |
 | signoff/maziq_pump.toml| analog | The drawn pump: DRC, LVS, coarse and fine step on its extraction, one planted fault in the fine step's setting element |
 
+Two configurations outside `signoff/` are run once outside CI: `crossings/maziq.toml` (supply,
+temperature and process crossings of the blocks' shortest benches) and `montecarlo/maziq.toml`
+(thirty mismatch samples at each locked corner, with fixed seeds, of the start-up, noise and model
+benches; `montecarlo/summary.py` turns its run into the datasheet's statistics).
+
 ## 6. Benches
 
 The transistor benches are ngspice decks in `benches/`. The comparator, noise, xmit, pump, vpre
-and timing benches are plain decks. The preoffset, modeshift, startup, drift and whole benches are command
+and timing benches are plain decks. The noise_transient bench (`benches/noise_transient.py`, run by
+name only) reads the comparator's noise from its decisions with seeded device noise, beside the
+.noise estimate. The preoffset, modeshift, startup, drift and whole benches are command
 benches driven by `benches/transient.py`, which renders their decks with the sign-off header and
 netlist. The startup, drift and whole benches run the core with the sequencer in d_cosim (Icarus,
 `tb/maziq_bench_top.sv` in one of three tester modes) and each runs three decks at every corner
