@@ -293,7 +293,28 @@ calibration sigma differ for the reasons that design note 10.17 gives case by ca
 
 .. image:: sweep_noise.png
 
-7. Sequencer
+7. Mismatch
+===========
+
+The start-up, noise and model benches were run at thirty mismatch samples at each locked corner,
+with the fixed seeds of sign-off (``make montecarlo``, montecarlo/maziq.toml, run folder
+build/signoff/maziq_montecarlo at commit a875652, 8 cores). The comparator and pumps are extracted, and
+the model rows ran the behavioural model from each sample's own block simulations. Samples 1 to 4
+are the samples that CI runs. The statistics of each figure are listed below (montecarlo/summary.py,
+doc/montecarlo.csv).
+
+@MCTABLE@
+
+@MCMISSES@
+
+The histograms below show the signed start-up offset of the extracted core and the model's step
+resolution over the same samples.
+
+.. image:: montecarlo_offset.png
+
+.. image:: montecarlo_step.png
+
+8. Sequencer
 ============
 
 The sequencer is checked by a self-checking cocotb bench against the register model, which also
@@ -317,7 +338,7 @@ flow/routed_image.py (li1 and met1 to met5).
 
 .. image:: seq_routed.png
 
-8. Layout
+9. Layout
 =========
 
 The comparator (26.0 x 49.4 um) and the pump (35.6 x 74.0 um) are drawn by layout/maziq_layout.py,
@@ -332,8 +353,8 @@ The core cell places the comparator between the two pumps, the left one mirrored
 
 .. image:: layout_core.png
 
-9. Open Rows
-============
+10. Open Rows
+=============
 
 The rows below are not met and stand in signoff/pending with their reasons.
 
