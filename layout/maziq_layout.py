@@ -426,7 +426,7 @@ def comparator(layout):
     g1 = Channel(cell, 1000, ["vbn", "clk_b", "clk_c"])
     bias = spread(cell, x0, g1.top + 700, [
         ("ptap", 1000),
-        ("nfet", 2000, 2000, ["fsw", "foot", "fsw"], ["vbn", "vbn"]),
+        ("nfet", 1500, 2000, ["fsw", "foot", "fsw"], ["vbn", "vbn"]),
         ("nfet", 1000, 150, ["vss", "fsw", "vss", "lsw", "vss"], ["clk_b", "clk_b", "clk_c", "clk_c"]),
         ("nfet", 4000, 2000, ["lsw", "ltail", "lsw"], ["vbn", "vbn"]),
         ("nfet", 1000, 2000, ["ltail", "vss"], ["vbn"]),
@@ -438,11 +438,11 @@ def comparator(layout):
     g2 = Channel(cell, s1.top + 300, ["vss", "inp", ["inn", "vbc"], ["shield", "vbn"]])
     pair = spread(cell, x0, g2.top + 700, [
         ("ptap", 1000),
-        ("nfet", 8000, 500,
+        ("nfet", 4000, 500,
          ["tail", "tail", "an", "tail", "ap", "tail", "tail", "ap", "tail", "an", "tail", "tail"],
          [None, "inp", "inp", "inn", "inn", "tail", "inn", "inn", "inp", "inp", None]),
-        ("nfet", 8000, 500, ["tail", "src"], ["vbc"]),
-        ("nfet", 4000, 2000, ["vss", "src", "vss"], ["vbn", "vbn"]),
+        ("nfet", 4000, 500, ["tail", "src"], ["vbc"]),
+        ("nfet", 2000, 2000, ["vss", "src", "vss"], ["vbn", "vbn"]),
         ("ptap", 1000),
     ])
     tie_gate(cell, pair[1], len(pair[1].gates) // 2)
@@ -452,8 +452,8 @@ def comparator(layout):
     g3 = Channel(cell, s2.top + 300, ["vcp", "vcn"])
     calibration = spread(cell, x0, g3.top + 700, [
         ("ptap", 500),
-        ("nfet_lvt", 1500, 1000, ["an", "foot", "ap"], ["vcp", "vcn"]),
-        ("nfet_lvt", 1500, 1000, ["ap", "foot", "an"], ["vcn", "vcp"]),
+        ("nfet_lvt", 500, 1000, ["an", "foot", "ap"], ["vcp", "vcn"]),
+        ("nfet_lvt", 500, 1000, ["ap", "foot", "an"], ["vcn", "vcp"]),
         ("ptap", 500),
     ])
     s3 = Channel(cell, calibration[1].y2 + 400, ["an", "foot", "ap", "vss"])
@@ -462,10 +462,10 @@ def comparator(layout):
     g4 = Channel(cell, s3.top + 300, ["an", "ap"])
     loads = spread(cell, x0, g4.top + 700, [
         ("ntap", 1000),
-        ("pfet_lvt", 2000, 350, ["an", "vdd", "ap"], ["an", "ap"]),
-        ("pfet_lvt", 2000, 350, ["ap", "vdd", "an"], ["ap", "an"]),
-        ("pfet_lvt", 1200, 350, ["an", "vdd", "ap"], ["ap", "an"]),
-        ("pfet_lvt", 1200, 350, ["ap", "vdd", "an"], ["an", "ap"]),
+        ("pfet_lvt", 1000, 350, ["an", "vdd", "ap"], ["an", "ap"]),
+        ("pfet_lvt", 1000, 350, ["ap", "vdd", "an"], ["ap", "an"]),
+        ("pfet_lvt", 600, 350, ["an", "vdd", "ap"], ["ap", "an"]),
+        ("pfet_lvt", 600, 350, ["ap", "vdd", "an"], ["an", "ap"]),
         ("ntap", 1000),
     ], gap=600)
     bridge(cell, loads)

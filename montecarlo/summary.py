@@ -50,21 +50,48 @@ def read_values(run, rows):
     return samples
 
 
+def printed(folder, name):
+    """One printed figure of a run, or None while the run has not printed it."""
+    for log in ("command.log", "run.log"):
+        path = os.path.join(folder, log)
+        if not os.path.isfile(path):
+            continue
+        with open(path) as handle:
+            for line in handle:
+                match = FIGURE.match(line.strip())
+                if match and match.group(1) == name:
+                    return float(match.group(2))
+    return None
+
+
 def read_figure(folder, name):
-    """One printed figure of a command bench's run."""
-    path = os.path.join(folder, "command.log")
-    with open(path) as handle:
-        for line in handle:
-            match = FIGURE.match(line.strip())
-            if match and match.group(1) == name:
-                return float(match.group(2))
-    raise SystemExit(f"summary: {name} is missing from {path}")
+    value = printed(folder, name)
+    if value is None:
+        raise SystemExit(f"summary: {name} is missing from {folder}")
+    return value
 
 
-def signed_offsets(run, corner, count):
+def read_logs(run, rows, count):
+    """Row values read from each sample's own log, for a run that has not finished.
+
+    Returns the values and the runs that have not printed their figure yet."""
+    samples = {}
+    unfinished = []
+    for name, row in rows.items():
+        bench, figure = row["figure"].split(".")
+        for corner in CORNERS:
+            for index in range(1, count + 1):
+                value = printed(os.path.join(run, "spec", bench, f"{corner}_sample_{index}"), figure)
+                if value is None:
+                    unfinished.append((name, corner, index))
+                else:
+                    samples.setdefault((name, corner), {})[index] = value
+    return samples, unfinished
+
+
+def signed_offsets(run, corner, indices):
     folder = os.path.join(run, "spec", "startup")
-    return [read_figure(os.path.join(folder, f"{corner}_sample_{index}"), "offset_signed_uv")
-            for index in range(1, count + 1)]
+    return [read_figure(os.path.join(folder, f"{corner}_sample_{index}"), "offset_signed_uv") for index in indices]
 
 
 # ==============================================================================
@@ -94,11 +121,16 @@ def worst(row, values):
     return min(values.items(), key=lambda item: item[1])
 
 
-def statistics(rows, samples):
+def statistics(rows, samples, partial=False):
     table = []
     for name, row in rows.items():
         for corner in CORNERS:
             values = samples.get((name, corner))
+            if not values and partial:
+                table.append({"row": name, "figure": row["figure"], "corner": corner, "unit": row.get("unit", ""),
+                              "limit": limit_text(row), "samples": 0, "mean": math.nan, "sigma": math.nan,
+                              "worst": math.nan, "worst_sample": "-", "within": 0})
+                continue
             if not values:
                 raise SystemExit(f"summary: no samples of {name} at {corner}")
             data = np.array(list(values.values()))
@@ -106,7 +138,7 @@ def statistics(rows, samples):
             table.append({
                 "row": name, "figure": row["figure"], "corner": corner, "unit": row.get("unit", ""),
                 "limit": limit_text(row),
-                "samples": len(data), "mean": float(np.mean(data)), "sigma": float(np.std(data, ddof=1)),
+                "samples": len(data), "mean": float(np.mean(data)), "sigma": float(np.std(data, ddof=1)) if len(data) > 1 else math.nan,
                 "worst": value, "worst_sample": index,
                 "within": sum(within(row, item) for item in data),
             })
@@ -118,10 +150,10 @@ def misses(rows, samples):
     listed = []
     for name, row in rows.items():
         for corner in CORNERS:
-            for index, value in sorted(samples[(name, corner)].items()):
+            for index, value in sorted(samples.get((name, corner), {}).items()):
                 if within(row, value):
                     continue
-                others = {other: samples[(other, corner)].get(index, math.nan) for other in rows}
+                others = {other: samples.get((other, corner), {}).get(index, math.nan) for other in rows}
                 listed.append({"row": name, "corner": corner, "sample": index, "value": value, "others": others})
     return listed
 
@@ -198,22 +230,30 @@ def main():
     parser.add_argument("--run", default="build/signoff/maziq_montecarlo")
     parser.add_argument("--output", default="doc")
     parser.add_argument("--label", required=True, help="run named on the plots, e.g. its commit")
+    parser.add_argument("--unfinished", type=int, metavar="SAMPLES",
+                        help="read each run's own log, for a run of SAMPLES samples a corner that has not finished")
     arguments = parser.parse_args()
     command = "python montecarlo/summary.py " + " ".join(sys.argv[1:])
 
     rows = read_rows(arguments.config)
-    samples = read_values(arguments.run, rows)
-    table = statistics(rows, samples)
+    if arguments.unfinished:
+        samples, unfinished = read_logs(arguments.run, rows, arguments.unfinished)
+        print(f"{len(unfinished)} sample runs of {len(rows) * len(CORNERS) * arguments.unfinished} had not printed their figure:")
+        for name, corner, index in unfinished:
+            print(f"- {name} at {corner} sample {index}")
+        print()
+    else:
+        samples = read_values(arguments.run, rows)
+    table = statistics(rows, samples, partial=bool(arguments.unfinished))
     write_csv(table, os.path.join(arguments.output, "montecarlo.csv"), command)
     print_table(table)
     print_misses(misses(rows, samples), rows)
 
-    counts = {corner: len(samples[("offset", corner)]) for corner in CORNERS}
-    offsets = {corner: signed_offsets(arguments.run, corner, counts[corner]) for corner in CORNERS}
+    offsets = {corner: signed_offsets(arguments.run, corner, sorted(samples[("offset", corner)])) for corner in CORNERS}
     histogram(offsets, "start-up offset, signed (uV), extracted comparator and pumps",
               os.path.join(arguments.output, "montecarlo_offset.png"), arguments.label,
               [-rows["offset"]["max"], rows["offset"]["max"]])
-    steps = {corner: list(samples[("resolution_step", corner)].values()) for corner in CORNERS}
+    steps = {corner: list(samples.get(("resolution_step", corner), {}).values()) for corner in CORNERS}
     histogram(steps, "step resolution, 3 sigma (uV), model",
               os.path.join(arguments.output, "montecarlo_step.png"), arguments.label,
               [rows["resolution_step"]["max"]])

@@ -5,12 +5,12 @@
 .subckt maziq_comp inp inn vcp vcn clk_c vbn vbc dec decided vdd vss
 
 * ==============================================================================
-* Preamplifier tail, 20 uA, runs in both phases
+* Preamplifier tail, 10 uA, runs in both phases
 * ==============================================================================
 
-XMT1 src  vbn  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ double copy of the 5 uA bias diode
-XMT2 src  vbn  vss  vss sky130_fd_pr__nfet_01v8 W=4 L=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ second double copy, 20 uA in all
-XMK  tail vbc  src  vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ wide, low Vgs keeps src above Vdsat
+XMT1 src  vbn  vss  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
+XMT2 src  vbn  vss  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ second copy, 10 uA in all
+XMK  tail vbc  src  vss sky130_fd_pr__nfet_01v8 W=4 L=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ wide, low Vgs keeps src above Vdsat
 
 * ==============================================================================
 * Preamplifier
@@ -18,18 +18,18 @@ XMK  tail vbc  src  vss sky130_fd_pr__nfet_01v8 W=8 L=0.5 ad=2.32 as=2.32 pd=16.
 
 * The input pair works continuously, so its noise is band-limited by the
 * preamplifier pole rather than by the fast regeneration of the latch.
-XMI1 an   inp  tail vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ weak inversion for gm/I, L for matching
-XMI2 ap   inn  tail vss sky130_fd_pr__nfet_01v8 W=32 L=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=1 $ matched to XMI1
+XMI1 an   inp  tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ weak inversion for gm/I, L for matching
+XMI2 ap   inn  tail vss sky130_fd_pr__nfet_01v8 W=16 L=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=1 $ matched to XMI1
 
 * Diode loads set the common mode near VDD - 0.45 V, high enough to keep the
 * input pair saturated at ss_cold, and the cross-coupled pair raises the gain.
 * Keep the cross-coupled pair near 0.6 of the diodes. With the drawn wiring
 * on an and ap, 0.8 slowed the recovery from the latch kick past the low
 * phase and the next decision followed the last one.
-XMD1 an   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ diode load
-XMD2 ap   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ diode load
-XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38 nf=1 $ 0.6 of the diode
-XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.35 ad=0.70 as=0.70 pd=5.38 ps=5.38 nf=1 $ 0.6 of the diode
+XMD1 an   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
+XMD2 ap   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2 L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ diode load
+XMX1 an   ap   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ 0.6 of the diode
+XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=1.2 L=0.35 ad=0.35 as=0.35 pd=2.98 ps=2.98 nf=1 $ 0.6 of the diode
 
 * ==============================================================================
 * Calibration pair and its foot, low phase
@@ -40,10 +40,10 @@ XMX2 ap   an   vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=2.4 L=0.35 ad=0.70 as=0.70
 * clk_c reached the latch only through the preamplifier pole and gave about a
 * quarter of the pair's static gain. The foot current is a bias copy, so the
 * pair is off whenever the bias is disabled and clk_c rests low.
-XMC1 an   vcp  foot vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ lvt leaves the foot above 0.1 V at 0.9 V gates, wide for gm/I
-XMC2 ap   vcn  foot vss sky130_fd_pr__nfet_01v8_lvt W=3 L=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ matched to XMC1
+XMC1 an   vcp  foot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lvt leaves the foot above 0.1 V at 0.9 V gates
+XMC2 ap   vcn  foot vss sky130_fd_pr__nfet_01v8_lvt W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matched to XMC1
 XMS1 foot vbn  fsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ copy of the 5 uA bias diode
-XMS2 foot vbn  fsw  vss sky130_fd_pr__nfet_01v8 W=2 L=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ second copy, 10 uA in all
+XMS2 foot vbn  fsw  vss sky130_fd_pr__nfet_01v8 W=1 L=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ half copy, 7.5 uA in all
 XMF  fsw  clk_b vss vss sky130_fd_pr__nfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ switch, few mV drop
 
 * ==============================================================================
