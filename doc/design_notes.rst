@@ -147,6 +147,9 @@ node, so the cross-coupled pair was lowered from 0.8 to 0.6 of the diodes to res
 3.5 Preamplifier current for the noise margin
 ----------------------------------------------
 
+This preamplifier was drawn and run, and then not kept, because it cut the calibration pair's
+reach (note 3.8). The comparator is again the drawing of 8.9.
+
 The project's own row noise_margin holds the noise bench within 425 uV at every corner and at three
 mismatch samples. The drawing of 8.9 gave 413, 359 and 488 uV (extracted). At tt the .noise summary
 of that drawing put 41 % of the output noise in the input pair, 23 % in the latch input pair,
@@ -286,7 +289,8 @@ Latch input pair and latch loads             191.9 uV    380.7 +/- 30.7   1.98
 All                                          316.3 uV    438.1 +/- 6.5    1.39
 ============================================ =========== ================ =====
 
-The excess comes from the latch's own devices (run folders build/signoff/noise_transient_latch and
+These runs were made on the comparator of 3.5, which was not kept (3.8). The kept comparator of 8.9
+has the same latch and has not been read this way. The excess comes from the latch's own devices (run folders build/signoff/noise_transient_latch and
 noise_transient_preamp). The estimate assumes regeneration from balance at once, but the latch is
 released from its precharge level. At tt the common mode of outp and outn stays near 1.4 V for
 about 1 ns after the rising edge and reaches 1.2 V after about 1.5 ns (noiseless run at the trip
@@ -300,6 +304,23 @@ noise is 9 % of the estimate's power, and the grid's roll-off is sized into the 
 neither explains the difference. The noise rows judge the .noise estimate, and the margin of
 noise_margin (384 uV worst against 425 uV) does not cover a factor of 1.39. A lower latch
 precharge level, or a latch released from balance, is the next design point.
+
+3.8 Calibration reach of the 20 uA preamplifier
+-----------------------------------------------
+
+The thirty-sample run of montecarlo/maziq.toml on the comparator of 3.5 (run folder
+build/signoff/maziq_montecarlo at commit a875652, extracted comparator and pumps, stopped after the
+start-up and noise benches and 19 of the 90 model runs) read the noise at 288 to 387 uV over every
+sample, within the 425 uV of noise_margin. At ss_cold samples 2, 15 and 25 the coarse gear never
+locked. The held correction grew past 0.9 V without a reversal until the tester's limit of 1100
+cycles, because the calibration pair could no longer cancel the 20 mV pre-offset with that
+sample's own offset. The pair's reach is its foot current over the input pair's transconductance.
+The input pair's current was doubled and the foot's raised only from 7.5 to 10 uA, so the reach fell
+by about a third, and ss_cold sample 2, which settled in 261 cycles before, was already near the
+old edge. The foot cannot be raised to 15 uA within the 110 uW at tt (104.8 uW with the 20 uA
+preamplifier). The comparator was returned to the drawing of 8.9, and the row noise_margin stands
+in signoff/pending at ff_hot (488 uV) with this one attempt. A design that lowers the noise must
+keep the foot current in proportion to the input pair's.
 
 4. Bias
 =======
@@ -1393,8 +1414,8 @@ ff_hot   0.319 6.28        1.769 V     1         +535 uV    489 uV    63.6 uW
 ``signoff run`` on the comparator configuration passes DRC, LVS, the noise row and both planted
 faults on this drawing.
 
-8.10 Drawn comparator with the 20 uA preamplifier
--------------------------------------------------
+8.10 Drawn comparator with the 20 uA preamplifier, not kept
+-----------------------------------------------------------
 
 The preamplifier of note 3.5 is drawn with the input pair in fingers of 8 um and the cell is 6 um
 taller (26.0 x 49.4 um). Extracted (run folders build/signoff/c11_* of the comparator's working
@@ -1897,12 +1918,12 @@ fine events, so the means reach -206 uV (ss_cold sample 1). A 160-cycle first wi
 at one request per decision, brought the worst sample to 351 uV but adds 32 cycles to settling, and
 the model already settles in 238 cycles on average at that sample.
 
-With the comparator's preamplifier at 20 uA (note 3.5) the model bench read the start-up offset
+With the comparator's preamplifier at 20 uA (note 3.5, not kept) the model bench read the start-up offset
 with noise at 219, 271 and 253 uV at the nominal samples and 194 to 280 uV over the nine mismatch
 samples (run folders build/signoff/own_model and own_model3, model, extracted comparator and
-pumps), so the row model_offset is met and has left signoff/pending. The resolution there was
-1.75, 1.53 and 2.23 uV at the nominal samples, so the stretch row is met at tt and ss_cold and
-missed at ff_hot (2.04 uV stationary).
+pumps), and the resolution 1.75, 1.53 and 2.23 uV at the nominal samples. That comparator was not
+kept (note 3.8), so model_offset stays in signoff/pending with the figures of the kept comparator
+above, and the stretch row is missed at tt and ff_hot.
 
 10.17 Thesis setting against Table I
 ------------------------------------

@@ -440,9 +440,9 @@ the sweeps.
      - The extracted comparator's noise was 488 uV at ff_hot, within the locked 500 uV by 2 %,
        and the 2 uV stretch resolution needs about 360 uV.
      - major
-     - Preamplifier tail at 20 uA with the input pair, loads and calibration pair widened
-       (design note 8.10): 316, 285 and 376 uV.
-     - row noise_margin (425 uV) at every corner and three samples; noise over thirty samples.
+     - A preamplifier tail at 20 uA with the input pair, loads and calibration pair widened read
+       316, 285 and 376 uV (design note 3.5), but it was not kept (M9). None in the kept design.
+     - row noise_margin (425 uV) at every corner and three samples, in signoff/pending.
    * - M2
      - The sequencer cleared the fine loop's net count at the end of every measurement window and
        dropped up to M - 1 calibration decisions each time.
@@ -470,25 +470,45 @@ the sweeps.
        window at one request per decision.
      - major
      - The first fine window ends with 64 cycles at one request per 2 net decisions (design note
-       10.15), and the lower comparator noise of M1.
-     - row model_offset at every corner and its three samples; thirty samples outside CI.
+       10.15). With the 20 uA preamplifier of M1 every sample was within 280 uV, but that
+       comparator was not kept.
+     - row model_offset at every corner and its three samples, in signoff/pending.
    * - M6
      - The wider input pair of M1 doubled the sampled-input shift to 204 uV at tt, and over the
-       thirty samples it reaches 342 uV.
+       thirty samples it reached 342 uV.
      - major
-     - None yet. Calibration nulls the clamped part and the model carries both shifts.
+     - The wider pair was not kept (M9). Calibration nulls the clamped part and the model carries
+       both shifts.
      - row input_shift, in signoff/pending.
    * - M7
      - The locked settling row is judged at the nominal sample, and the thirty samples show
        start-ups of more than 256 cycles (272 at tt sample 25, 301 at ss_cold sample 13).
      - major
      - None yet. The slowest samples are those with the largest sampled-input shift.
-     - settle over thirty samples (datasheet section 7); no row of CI judges the samples.
+     - settle over thirty samples (datasheet section 7), run on the comparator of M1; no row of CI
+       judges the samples.
    * - M8
-     - With the narrower calibration pair's gain, A_cal at the held correction is 0.199 at
-       ss_cold in the pump bench, just under the 0.2 of the calibration budget, while the
-       comparator bench reads 0.247 at balance.
+     - With the comparator of M1, A_cal at the held correction was 0.199 at ss_cold in the pump
+       bench, just under the 0.2 of the calibration budget, while the comparator bench read 0.247
+       at balance.
      - minor
-     - None yet. The calibration range is still over +/-40 mV, because the reservoirs span 1.05 V
-       there.
+     - That comparator was not kept (M9).
      - pump bench a_cal at every corner; row comp_a_cal at balance.
+   * - M9
+     - With the comparator of M1 the coarse gear never locked at ss_cold samples 2, 15 and 25 of
+       thirty: the calibration pair's reach, its foot current over the input pair's
+       transconductance, fell by a third and no longer cancelled the pre-offset with the sample's
+       own offset. CI's four samples include sample 2, so the locked offset row would have failed.
+     - critical
+     - The comparator returned to the 10 uA preamplifier (design note 3.8). A quieter comparator
+       must raise the foot current with the input pair's, which the power limit does not allow
+       today.
+     - row offset at ss_cold sample 2; the thirty-sample run outside CI.
+   * - M10
+     - Read from decisions with seeded device noise, the comparator of M1 showed 438 uV against
+       its .noise estimate of 316 uV, and the latch's own devices read 1.98 times their part of
+       the estimate while the latch is released from precharge.
+     - major
+     - None yet. The noise rows judge the .noise estimate (design note 3.7); a lower precharge
+       level or a latch released from balance is the next design point.
+     - make noise-transient, outside CI.

@@ -121,7 +121,7 @@ def worst(row, values):
     return min(values.items(), key=lambda item: item[1])
 
 
-def statistics(rows, samples, partial=False):
+def statistics(rows, samples, partial=False, expected=None):
     table = []
     for name, row in rows.items():
         for corner in CORNERS:
@@ -138,7 +138,7 @@ def statistics(rows, samples, partial=False):
             table.append({
                 "row": name, "figure": row["figure"], "corner": corner, "unit": row.get("unit", ""),
                 "limit": limit_text(row),
-                "samples": len(data), "mean": float(np.mean(data)), "sigma": float(np.std(data, ddof=1)) if len(data) > 1 else math.nan,
+                "samples": expected or len(data), "mean": float(np.mean(data)), "sigma": float(np.std(data, ddof=1)) if len(data) > 1 else math.nan,
                 "worst": value, "worst_sample": index,
                 "within": sum(within(row, item) for item in data),
             })
@@ -230,12 +230,18 @@ def main():
     parser.add_argument("--run", default="build/signoff/maziq_montecarlo")
     parser.add_argument("--output", default="doc")
     parser.add_argument("--label", required=True, help="run named on the plots, e.g. its commit")
+    parser.add_argument("--rows", nargs="+", help="rows of the configuration to summarise, when only some benches ran")
     parser.add_argument("--unfinished", type=int, metavar="SAMPLES",
                         help="read each run's own log, for a run of SAMPLES samples a corner that has not finished")
     arguments = parser.parse_args()
     command = "python montecarlo/summary.py " + " ".join(sys.argv[1:])
 
     rows = read_rows(arguments.config)
+    if arguments.rows:
+        unknown = set(arguments.rows) - set(rows)
+        if unknown:
+            raise SystemExit(f"summary: no row {', '.join(sorted(unknown))} in {arguments.config}")
+        rows = {name: rows[name] for name in arguments.rows}
     if arguments.unfinished:
         samples, unfinished = read_logs(arguments.run, rows, arguments.unfinished)
         print(f"{len(unfinished)} sample runs of {len(rows) * len(CORNERS) * arguments.unfinished} had not printed their figure:")
@@ -244,7 +250,7 @@ def main():
         print()
     else:
         samples = read_values(arguments.run, rows)
-    table = statistics(rows, samples, partial=bool(arguments.unfinished))
+    table = statistics(rows, samples, partial=bool(arguments.unfinished), expected=arguments.unfinished)
     write_csv(table, os.path.join(arguments.output, "montecarlo.csv"), command)
     print_table(table)
     print_misses(misses(rows, samples), rows)
@@ -253,6 +259,8 @@ def main():
     histogram(offsets, "start-up offset, signed (uV), extracted comparator and pumps",
               os.path.join(arguments.output, "montecarlo_offset.png"), arguments.label,
               [-rows["offset"]["max"], rows["offset"]["max"]])
+    if "resolution_step" not in rows:
+        return 0
     steps = {corner: list(samples.get(("resolution_step", corner), {}).values()) for corner in CORNERS}
     histogram(steps, "step resolution, 3 sigma (uV), model",
               os.path.join(arguments.output, "montecarlo_step.png"), arguments.label,
