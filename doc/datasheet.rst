@@ -341,7 +341,7 @@ flow/routed_image.py (li1 and met1 to met5).
 9. Layout
 =========
 
-The comparator (26.0 x 49.4 um) and the pump (35.6 x 74.0 um) are drawn by layout/maziq_layout.py,
+The comparator (26.0 x 43.4 um) and the pump (35.6 x 74.0 um) are drawn by layout/maziq_layout.py,
 with a common-centroid input pair whose inputs run as a pair under a grounded plate. The pictures below show the drawn layouts, not extractions.
 
 .. image:: layout_comp.png
