@@ -131,7 +131,7 @@ With SCAN_IN tied to SCAN_OUT, the 24 shifts leave the count unchanged.
 =============================
 
 The figures below were printed by one clean-clone run of ``.ci/run`` on 8 cores at commit
-ba76b00. Each gives the least, nominal (tt) and greatest value over the three corners, and over
+932a0c0. Each gives the least, nominal (tt) and greatest value over the three corners, and over
 the mismatch samples where the row has them. The source column says what was simulated:
 "extracted" rows ran the extracted comparator and pumps with the other blocks as schematics, and
 "model" rows ran the behavioural model of section 6 from block simulations at the same corner and
@@ -143,17 +143,18 @@ Row                             Min     tt      Max     Unit   Limit          So
 Pre-offset at calibration start 20.96   21.84   22.91   mV     >= 20          extracted
 Start-up settling               186     186     194     cycles <= 256         extracted
 Offset after start-up, samples  0       0       145.7   uV     <= 300         extracted
-Drift over 200 cycles, ff_hot           0.84            uV     <= 50          extracted
-Count split at +/-1 mV          234     248     256     counts >= 100         extracted
+Drift over 200 cycles, ff_hot           0.83            uV     <= 50          extracted
+Count split at +/-1 mV          238     248     256     counts >= 100         extracted
 Count sign errors               0       0       0       errors <= 0           extracted
 Count change while disabled     0       0       0       counts <= 0           extracted
 Analog power, tt                        80.9            uW     <= 110         extracted
+Analog power, other corners     62.4            102.0   uW                    extracted
 Comparator noise, .noise        359     413     488     uV rms <= 500         extracted
-Resolution, 3 sigma, 2^20       1.84    2.33    2.79    uV     <= 5           model
-Step resolution, two readings   2.58    2.50     4.50    uV     <= 5           model
-Start-up offset with noise      323    326     506    uV     <= 300         model
+Resolution, 3 sigma, 2^20       1.96    2.26    2.98    uV     <= 5           model
+Step resolution, two readings   1.92    2.25    4.89    uV     <= 5           model
+Start-up offset with noise      257     257     429     uV     <= 300         model
 Settling, model against core    0       0.54    1.61    %      <= 15          model
-Preset error at release         0.45   0.48    1.91   mV     <= 10          extracted
+Preset error at release         0.45    0.48    1.91    mV     <= 10          extracted
 Calibration gain A_cal          0.309   0.309   0.319          >= 0.2         extracted
 Decision time at 10 uV          4.78    5.39    6.28    ns     <= 4           extracted
 Second pulse after decision     1.48    1.89    2.71    ns     >= 1           extracted
@@ -168,10 +169,13 @@ Fine event at the input, held D 20.9    29.5    32.3    uV     <= 40          ex
 The tt column of the offset, resolution and preset rows is the nominal tt run, and their least
 and greatest values come from the mismatch samples (four a corner for the start-up bench, three
 for the model). The start-up offset with noise is the magnitude of the mean plus 3 sigma over
-3210 seeded start-ups. Four rows are unmet and stand in signoff/pending: the decision time, the
-sampled-input shift, the model's start-up offset with noise and, at two mismatch samples, the
-width of the range of equally good thresholds in the start-up fit (58 and 77 uV against 30 uV).
-The power row is judged at tt alone. Over the mismatch samples settling took 145 to 200 cycles at tt, 159 to 261 at ss_cold and 141 to 242 at ff_hot.
+3210 seeded start-ups. Five rows are unmet and stand in signoff/pending: the decision time, the
+sampled-input shift, the model's start-up offset with noise at seven of nine samples, the width
+of the range of equally good thresholds at five of twelve samples (40 to 77 uV against 30 uV), and
+the project's noise margin of 425 uV at ff_hot (488 uV, 489 to 503 uV at its samples). The power
+row is judged at tt alone, and the other corners' figures are given for a supply budget. Over the
+mismatch samples settling took 145 to 230 cycles at tt, 141 to 261 at ss_cold and 148 to 242 at
+ff_hot.
 
 The input stage was characterised at the four crossings of supply, temperature and process that
 design note 9 lists (``signoff sim crossings/maziq.toml xmit``, run folder
@@ -213,11 +217,12 @@ Supply through k_ps            4.5     53.7    10.1    uV rms
 Supply through the input path  70.5    54.7    87.4    uV rms
 Total noise sigma_t            419     368     496     uV rms
 Gain over 2^20 cycles          1995    2232    1687    counts/uV
-Count sigma over 2^20 cycles   1551    1263    1509    counts
-Resolution, 3 sigma            2.33    1.70    2.68    uV
-Step resolution, 3 sigma       2.50    1.77    2.99    uV
-Start-up offset, mean          -106    -134    -127    uV
-Start-up offset, sigma         73.3    63.0    84.1    uV
+Count sigma over 2^20 cycles   1504    1456    1602    counts
+Resolution, 3 sigma            2.26    1.96    2.85    uV
+Resolution, stationary         2.27    2.02    2.66    uV
+Step resolution, 3 sigma       2.25    1.92    3.45    uV
+Start-up offset, mean          -78     -107    -94     uV
+Start-up offset, sigma         59.7    55.7    68.2    uV
 Drift over 200 cycles, input   -0.04   -0.03   -0.04   uV
 Settling, mean                 184     193     183     cycles
 ============================== ======= ======= ======= ======
@@ -296,23 +301,69 @@ calibration sigma differ for the reasons that design note 10.17 gives case by ca
 7. Mismatch
 ===========
 
-The start-up, noise and model benches were run at thirty mismatch samples at each locked corner,
-with the fixed seeds of sign-off (``make montecarlo``, montecarlo/maziq.toml, run folder
-build/signoff/maziq_montecarlo at commit a875652, 8 cores). The comparator and pumps are extracted, and
-the model rows ran the behavioural model from each sample's own block simulations. Samples 1 to 4
-are the samples that CI runs. The statistics of each figure are listed below (montecarlo/summary.py,
-doc/montecarlo.csv).
+The start-up and noise benches were run at thirty mismatch samples at each locked corner, with the
+fixed seeds of sign-off (``make montecarlo``, montecarlo/maziq.toml, run folder
+build/signoff/maziq_montecarlo, 8 cores, extracted comparator and pumps). The run was made at
+commit a875652 on a comparator with a 20 uA preamplifier (design note 3.5), which was not kept
+because this run showed three ss_cold samples whose coarse gear never locked (design note 3.8).
+The run was stopped after its start-up and noise benches and 19 of its 90 model runs, so its model
+rows are not given. Samples 1 to 4 are the samples that CI runs. The thirty-sample run of the kept
+comparator, the drawing that the figures of sections 5 and 6 come from, has not been made. The
+statistics of each figure are listed below (montecarlo/summary.py, doc/montecarlo.csv). A sample
+whose start-up did not lock prints no offset and no threshold span, and it is counted outside the
+limit.
 
-@MCTABLE@
+===================  =======  ======  ======  =======  ==============  ============
+Row                  Corner   Limit   Mean    Sigma    Worst (sample)  Within limit
+===================  =======  ======  ======  =======  ==============  ============
+offset (uV)          tt       <= 300  6.703   9.121    25.32 (9)       30 of 30
+offset (uV)          ss_cold  <= 300  52.11   34.37    154.5 (4)       27 of 30
+offset (uV)          ff_hot   <= 300  14.47   14.46    45.17 (17)      30 of 30
+settle (cycles)      tt       <= 256  199.2   25.75    272 (25)        29 of 30
+settle (cycles)      ss_cold  <= 256  299.5   273.5    1100 (2)        25 of 30
+settle (cycles)      ff_hot   <= 256  198.9   23.52    260 (25)        29 of 30
+preset_settled (mV)  tt       <= 10   0.4798  0.01552  0.5039 (17)     30 of 30
+preset_settled (mV)  ss_cold  <= 10   1.63    0.3104   2.268 (26)      30 of 30
+preset_settled (mV)  ff_hot   <= 10   0.4874  0.02533  0.5292 (28)     30 of 30
+offset_span (uV)     tt       <= 30   18.62   16.06    88.94 (21)      25 of 30
+offset_span (uV)     ss_cold  <= 30   15.02   9.996    55.75 (1)       24 of 30
+offset_span (uV)     ff_hot   <= 30   21.98   12.91    45.89 (19)      23 of 30
+noise (uV)           tt       <= 500  319.2   8.364    336.7 (20)      30 of 30
+noise (uV)           ss_cold  <= 500  288.4   10.65    311.6 (20)      30 of 30
+noise (uV)           ff_hot   <= 500  378.2   5.137    386.6 (13)      30 of 30
+noise_margin (uV)    tt       <= 425  319.2   8.364    336.7 (20)      30 of 30
+noise_margin (uV)    ss_cold  <= 425  288.4   10.65    311.6 (20)      30 of 30
+noise_margin (uV)    ff_hot   <= 425  378.2   5.137    386.6 (13)      30 of 30
+===================  =======  ======  ======  =======  ==============  ============
 
-@MCMISSES@
+Every sample outside a limit is listed below with the figures of the same sample.
 
-The histograms below show the signed start-up offset of the extracted core and the model's step
-resolution over the same samples.
+- settle 272 at tt sample 25: offset 0, settle 272, preset_settled 0.4881, offset_span 37.17, noise 313, noise_margin 313
+- settle 1100 at ss_cold sample 2: offset n/a, settle 1100, preset_settled 1.959, offset_span n/a, noise 290.8, noise_margin 290.8
+- settle 301 at ss_cold sample 13: offset 60.98, settle 301, preset_settled 1.595, offset_span 12.35, noise 306.3, noise_margin 306.3
+- settle 1100 at ss_cold sample 15: offset n/a, settle 1100, preset_settled 1.924, offset_span n/a, noise 268.7, noise_margin 268.7
+- settle 1100 at ss_cold sample 25: offset n/a, settle 1100, preset_settled 1.479, offset_span n/a, noise 281.2, noise_margin 281.2
+- settle 316 at ss_cold sample 27: offset 23.31, settle 316, preset_settled 1.682, offset_span 11.68, noise 294.2, noise_margin 294.2
+- settle 260 at ff_hot sample 25: offset 0, settle 260, preset_settled 0.5046, offset_span 44.45, noise 374.4, noise_margin 374.4
+- offset_span 38.16 at tt sample 2: offset 12.73, settle 246, preset_settled 0.4528, offset_span 38.16, noise 321.2, noise_margin 321.2
+- offset_span 39.71 at tt sample 19: offset 13.25, settle 189, preset_settled 0.4828, offset_span 39.71, noise 334.2, noise_margin 334.2
+- offset_span 39.98 at tt sample 20: offset 0, settle 160, preset_settled 0.4914, offset_span 39.98, noise 336.7, noise_margin 336.7
+- offset_span 88.94 at tt sample 21: offset 0, settle 183, preset_settled 0.48, offset_span 88.94, noise 320.2, noise_margin 320.2
+- offset_span 37.17 at tt sample 25: offset 0, settle 272, preset_settled 0.4881, offset_span 37.17, noise 313, noise_margin 313
+- offset_span 55.75 at ss_cold sample 1: offset 22.33, settle 220, preset_settled 1.776, offset_span 55.75, noise 280.6, noise_margin 280.6
+- offset_span 33.21 at ss_cold sample 5: offset 65.26, settle 240, preset_settled 1.325, offset_span 33.21, noise 271.9, noise_margin 271.9
+- offset_span 33.71 at ss_cold sample 12: offset 0, settle 181, preset_settled 1.121, offset_span 33.71, noise 283.9, noise_margin 283.9
+- offset_span 45.02 at ff_hot sample 1: offset 29.99, settle 203, preset_settled 0.4805, offset_span 45.02, noise 378, noise_margin 378
+- offset_span 45.64 at ff_hot sample 2: offset 15.22, settle 250, preset_settled 0.4489, offset_span 45.64, noise 384.1, noise_margin 384.1
+- offset_span 45.18 at ff_hot sample 4: offset 45.02, settle 209, preset_settled 0.521, offset_span 45.18, noise 377.9, noise_margin 377.9
+- offset_span 43.65 at ff_hot sample 15: offset 14.56, settle 240, preset_settled 0.4682, offset_span 43.65, noise 367.3, noise_margin 367.3
+- offset_span 45.89 at ff_hot sample 19: offset 15.31, settle 188, preset_settled 0.4777, offset_span 45.89, noise 386.2, noise_margin 386.2
+- offset_span 45.03 at ff_hot sample 21: offset 30, settle 183, preset_settled 0.4828, offset_span 45.03, noise 378.1, noise_margin 378.1
+- offset_span 44.45 at ff_hot sample 25: offset 0, settle 260, preset_settled 0.5046, offset_span 44.45, noise 374.4, noise_margin 374.4
+
+The histogram below shows the signed start-up offset of the samples that locked.
 
 .. image:: montecarlo_offset.png
-
-.. image:: montecarlo_step.png
 
 8. Sequencer
 ============
@@ -362,15 +413,24 @@ The rows below are not met and stand in signoff/pending with their reasons.
 Row                         State
 =========================== =================================================================
 Decision time, 4 ns         5.39 ns at tt, 6.28 ns at ff_hot on the extracted comparator after
-                            three recorded attempts; every decision ends within the high
+                            nine recorded attempts; every decision ends within the high
                             phase, and the second pump pulse follows it
-Start-up offset with noise  323 to 506 uV in the model after three recorded
-                            attempts; the bias of unequal fine events at the held correction
-Sampled-input shift         101 uV at tt and 133 uV at ss_cold against 100 uV after one
+Start-up offset with noise  264 to 429 uV in the model at seven of nine samples after four
+                            recorded attempts; the bias of unequal fine events at the held
+                            correction
+Sampled-input shift         101 uV at tt and 132 uV at ss_cold against 100 uV after one
                             recorded attempt; the latch kick of one-sided decisions
-Threshold span              58 and 77 uV at two of twelve mismatch samples against 30 uV,
-                            where the injected noise missed its intended values
+Threshold span              40 to 77 uV at five of twelve mismatch samples against 30 uV,
+                            where a few fitted decisions fell on the wrong side
+Noise margin, 425 uV        488 uV at ff_hot, 489 to 503 uV at its samples, after one
+                            recorded attempt that cut the calibration reach
 =========================== =================================================================
 
-The stretch row of the resolution (2 uV) is printed and gates nothing. The model gave 2.33 uV at
-tt, 1.70 uV at ss_cold and 2.68 uV at ff_hot there.
+The stretch row of the resolution (2 uV) is printed and gates nothing. The model gave 2.26 uV at
+tt, 1.96 uV at ss_cold and 2.85 uV at ff_hot there. Design note 10.13 shows that alternating
+windows of equal length cannot do better than about sqrt(2) times the count's own spread, so the
+row needs a comparator noise below about 360 uV. Read from decisions in transient with seeded
+device noise (design note 3.7, make noise-transient, commit 09a9bec, on the 20 uA comparator that
+was not kept), the input-referred noise was 438 uV rms against its .noise estimate of 316 uV, and
+the excess came from the latch's own devices while it is released from precharge. The noise rows
+and the model judge the .noise estimate, so their margins do not cover that factor.
