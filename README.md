@@ -33,7 +33,7 @@ is for the picture and later work and is not simulated.
 
 ## 2. Results
 
-Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores at commit ba76b00
+Every figure below was printed by one clean-clone run of `.ci/run` on 8 cores at commit 932a0c0
 (`signoff run` on the three configurations in `signoff/`). The rows of `signoff/maziq.toml` ran
 on the extracted netlists of the comparator and both pumps, drawn by `layout/maziq_layout.py`,
 with the sense element, input path, bias and detect blocks as schematics, and the model rows ran
@@ -50,21 +50,21 @@ The locked rows are listed below.
 |--------|----|---------|--------|-------|---------|
 | preoffset.pre_offset_mv | 21.84 | 20.96 | 22.91 | >= 20 | extracted comparator and pumps |
 | startup.settle_cycles | 186 | 194 | 186 | <= 256 | extracted comparator and pumps |
-| startup.offset_uv, nominal | 0 | 14.2 | 19.3 | <= 300 | extracted comparator and pumps |
-| startup.offset_uv, four samples | 0 to 16.7 | 59.0 to 145.7 | 0 to 19.5 | <= 300 | extracted comparator and pumps |
-| drift.drift_uv | | | 0.84 | <= 50 at ff_hot | extracted comparator and pumps |
-| whole.count_split | 248 | 256 | 234 | >= 100 | extracted comparator and pumps |
+| startup.offset_uv, nominal | 0 | 86.1 | 58.1 | <= 300 | extracted comparator and pumps |
+| startup.offset_uv, four samples | 0 to 32.5 | 14.7 to 145.7 | 18.9 to 39.9 | <= 300 | extracted comparator and pumps |
+| drift.drift_uv | | | 0.83 | <= 50 at ff_hot | extracted comparator and pumps |
+| whole.count_split | 248 | 256 | 238 | >= 100 | extracted comparator and pumps |
 | whole.sign_errors | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
 | whole.disabled_change | 0 | 0 | 0 | <= 0 | extracted comparator and pumps |
-| whole.power_uw | 80.9 | | | <= 110 at tt | extracted comparator and pumps |
+| whole.power_uw | 80.9 | 62.4 | 102.0 | <= 110 at tt | extracted comparator and pumps |
 | noise.vn_in_uv | 412.8 | 359.4 | 488.3 | <= 500 | extracted comparator |
-| model.resolution_uv, three samples | 2.08 to 2.48 | 1.84 to 2.43 | 2.26 to 2.79 | <= 5 | model |
-| model.resolution_uv, nominal (stretch) | 2.33 | 1.70 | 2.68 | <= 2, stretch | model |
+| model.resolution_uv, three samples | 2.23 to 2.51 | 2.00 to 2.41 | 2.30 to 2.98 | <= 5 | model |
+| model.resolution_uv, nominal (stretch) | 2.26 | 1.96 | 2.85 | <= 2, stretch | model |
 | agreement.settle_error_pct | 0.54 | 0 | 1.61 | <= 15 | model against the extracted core |
 | logic.failures | 0 | | | <= 0 | RTL |
 | logic.reset_unknowns | 0 | | | <= 0 | RTL |
-| flow.setup_slack_ns | 0.249 | | | >= 0 | routed sequencer, slow and fast corners |
-| flow.hold_slack_ns | 0.093 | | | >= 0 | routed sequencer, slow and fast corners |
+| flow.setup_slack_ns | 0.322 | | | >= 0 | routed sequencer, slow and fast corners |
+| flow.hold_slack_ns | 0.095 | | | >= 0 | routed sequencer, slow and fast corners |
 | flow.route_violations | 0 | | | <= 0 | routed sequencer |
 
 The project's own rows are listed below. The rows marked pending stand in `signoff/pending` with
@@ -73,13 +73,14 @@ their reasons and recorded attempts, and CI prints them.
 | Figure | tt | ss_cold | ff_hot | Limit | Netlist |
 |--------|----|---------|--------|-------|---------|
 | startup.preset_error_mv, nominal and four samples | 0.45 to 0.50 | 1.07 to 1.91 | 0.45 to 0.52 | <= 10 | extracted comparator and pumps |
-| startup.offset_span_uv, nominal and four samples | 15.6 to 16.7 | 13.7 to 76.7 | 19.0 to 58.2 | <= 30 (pending) | extracted comparator and pumps |
-| startup.input_shift_uv | 101.1 | 132.5 | 82.4 | <= 100 (pending) | extracted comparator and pumps |
+| startup.offset_span_uv, nominal and four samples | 15.6 to 16.7 | 14.6 to 76.7 | 19.0 to 58.8 | <= 30 (pending) | extracted comparator and pumps |
+| startup.input_shift_uv | 101.2 | 132.4 | 82.4 | <= 100 (pending) | extracted comparator and pumps |
 | vpre.overshoot_pct | 0.05 | 0.001 | 0.09 | <= 10 | schematic bias, extracted pumps |
 | timing.pulse_margin_ns | 1.89 | 2.71 | 1.48 | >= 1 | extracted comparator and pumps |
-| model.offset_3sigma_uv, nominal | 326 | 323 | 379 | <= 300 (pending) | model |
-| model.offset_3sigma_uv, three samples | 338 to 419 | 332 to 475 | 397 to 506 | <= 300 (pending) | model |
-| model.resolution_step_uv, three samples | 2.58 to 3.89 | 3.08 to 3.87 | 3.08 to 4.50 | <= 5 | model |
+| model.offset_3sigma_uv, nominal | 257 | 274 | 298 | <= 300 | model |
+| model.offset_3sigma_uv, three samples | 264 to 325 | 284 to 429 | 315 to 402 | <= 300 (pending) | model |
+| model.resolution_step_uv, three samples | 3.18 to 4.25 | 3.05 to 3.89 | 3.49 to 4.89 | <= 5 | model |
+| noise.vn_in_uv, three samples (noise_margin) | 411 to 423 | 357 to 371 | 489 to 503 | <= 425 (pending) | extracted comparator |
 | comp.a_cal | 0.309 | 0.318 | 0.319 | >= 0.2 | extracted comparator |
 | comp.decision_ns | 5.39 | 4.78 | 6.28 | <= 4 (pending) | extracted comparator |
 | comp.precharge_v | 1.40 | 1.01 | 1.77 | >= 0.4 | extracted comparator |
@@ -94,24 +95,37 @@ their reasons and recorded attempts, and CI prints them.
 | maziq_pump: pump_cell.fine_step_uv | 49.9 | 40.0 | 56.1 | 15 to 58 | extracted pump |
 
 The power row holds at tt alone. The logic and flow rows run once, with no transistor corner. The
-settling row is judged at the nominal sample; over the mismatch samples settling took 145 to 200 cycles at tt, 159 to 261 at ss_cold and 141 to 242 at ff_hot.
-The stretch row of 2 uV is printed and gates nothing, and it is met at ss_cold alone. The model's
-start-up offset with noise misses its row at every corner and sample, because the narrow span of
-the fine gear leaves the bias of unequal fine events at the held correction (design notes 10.9 and
-10.10). The systematic shift of the sampled inputs misses its row at tt and ss_cold (design note
-8.8), and the span of equally good thresholds misses at two mismatch samples where the injected
-noise missed its intended values (design note 5.14). All five planted faults were caught: a
-crossed input-pair drain by LVS and a narrow input pair by the noise row
-(`signoff/maziq_comp.toml`), a fine-level divider diode with its gate on its source by the fine
-step row (`signoff/maziq_pump.toml`), a measurement window one cycle short by the logic bench and
-a bias reference diode at ten times its width by the coarse step row of the pump bench
+settling row is judged at the nominal sample; over the mismatch samples settling took 145 to 230
+cycles at tt, 141 to 261 at ss_cold and 148 to 242 at ff_hot. The stretch row of 2 uV is printed
+and gates nothing, and it is met at ss_cold alone. Five project rows stand in signoff/pending:
+the decision time (design notes 3.2, 3.6, 8.7), the model's start-up offset with noise at seven of
+nine samples (10.15, 10.16), the sampled-input shift (8.8), the span of equally good thresholds
+at five samples (5.14) and the noise margin at ff_hot (3.8). A comparator with a 20 uA
+preamplifier met the noise margin and brought every model sample within 280 uV, but three of
+thirty ss_cold samples never locked with it, so it was not kept (design note 3.8). All five
+planted faults were caught: a crossed input-pair drain by LVS and a narrow input pair by the noise
+row (`signoff/maziq_comp.toml`), a fine-level divider diode with its gate on its source by the
+fine step row (`signoff/maziq_pump.toml`), a measurement window one cycle short by the logic bench
+and a bias reference diode at ten times its width by the coarse step row of the pump bench
 (`signoff/maziq.toml`). The crossings of architecture section 8 are recorded in design notes
 section 9.
 
+The thirty-sample run (`make montecarlo`, datasheet section 7) was made on the 20 uA comparator
+that was not kept, and stopped after its start-up and noise benches. Its worst samples are listed
+below beside the worst of CI's samples of the kept comparator. The thirty-sample run of the kept
+comparator has not been made.
+
+| Figure | CI, kept comparator, worst of 4 or 3 samples | 30 samples, 20 uA comparator, worst |
+|--------|---------------------------------------------|-------------------------------------|
+| startup.offset_uv | 145.7 uV (ss_cold 2) | 154.5 uV (ss_cold 4); ss_cold 2, 15 and 25 never locked |
+| startup.settle_cycles | 261 (ss_cold 2) | 1100, the tester's limit (ss_cold 2, 15, 25); 316 among the samples that locked |
+| startup.preset_error_mv | 1.91 (ss_cold 2) | 2.27 (ss_cold 26) |
+| startup.offset_span_uv | 76.7 uV (ss_cold 2) | 88.9 uV (tt 21) |
+| noise.vn_in_uv | 503.4 uV (ff_hot 3) | 386.6 uV (ff_hot 13) |
+| model rows | 429 uV offset with noise, 2.98 uV resolution, 4.89 uV step | not run |
+
 The drawn comparator is 26.0 x 43.4 um and the drawn pump 35.6 x 74.0 um, so the core cell is
-98.5 x 74.0 um, 14 um taller than the 60 um of the plan. In that run `.ci/run` took 23.0
-minutes on 8 cores and everything that it started used 147 CPU minutes, within the 150 minutes
-of the plan.
+98.5 x 74.0 um, 14 um taller than the 60 um of the plan. @CPU@
 
 ## 3. Tools
 
