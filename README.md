@@ -125,7 +125,11 @@ comparator has not been made.
 | model rows | 429 uV offset with noise, 2.98 uV resolution, 4.89 uV step | not run |
 
 The drawn comparator is 26.0 x 43.4 um and the drawn pump 35.6 x 74.0 um, so the core cell is
-98.5 x 74.0 um, 14 um taller than the 60 um of the plan. @CPU@
+98.5 x 74.0 um, 14 um taller than the 60 um of the plan. Two clean-clone runs of `.ci/run` at 932a0c0 and 7bf99d5 (the
+second changes only signoff/pending's reasons and documents) took 29.4 and 30.0 minutes on 8 cores,
+and everything that they started used 195 and 185 CPU minutes. That is over the 150 minutes of the
+plan, and the budget is unmet. Every bench ran about 30 % longer than in the run at ba76b00 (147 CPU
+minutes), the flow bench, whose work changed little, by 29 %, and the cause has not been found.
 
 ## 3. Tools
 
